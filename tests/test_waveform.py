@@ -1,0 +1,218 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from driftchaos.waveform import WaveformError, read_raw
+
+CASES = Path(__file__).resolve().parent / "cases"
+POST = Path(__file__).resolve().parent.parent / "benches" / "chaos_post.py"
+
+sys.path.insert(0, str(POST.parent))
+import chaos_post  # noqa: E402
+
+
+def columns(count=50):
+    time = np.linspace(0, 1e-6, count)
+    return {"time": time, "v(x)": np.sin(time * 1e7), "vm": np.full(count, 0.9),
+            "i(idd)": 1e-3 + 0.0 * time}
+
+
+# Both formats
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_round_trip(tmp_path, raw_writer, binary):
+    written = columns()
+    wave = read_raw(raw_writer(tmp_path / "a.raw", written, binary=binary))
+    assert wave.names == ["time", "v(x)", "vm", "i(idd)"]
+    assert np.allclose(wave.time, written["time"], rtol=1e-14, atol=0)
+    assert np.allclose(wave.vector("x"), written["v(x)"], rtol=1e-14, atol=0)
+    assert np.allclose(wave.vector("IDD"), written["i(idd)"], rtol=1e-14, atol=0)
+    assert np.allclose(wave.vector("VM"), written["vm"], rtol=1e-14, atol=0)
+
+
+def test_ngspice_output(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = tmp_path / "rc_write.sp"
+    shutil.copy(CASES / "rc_write.sp", deck)
+    subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+
+    binary = read_raw(tmp_path / "rc_binary.raw")
+    ascii = read_raw(tmp_path / "rc_ascii.raw")
+    assert len(binary) == len(ascii) > 100
+    assert np.allclose(binary.vector("x"), ascii.vector("x"), rtol=1e-12, atol=1e-15)
+
+    time = binary.time
+    settled = time > 2e-9
+    expected = 1 - np.exp(-(time[settled] - 0.5e-9) / 1e-9)
+    assert np.max(np.abs(binary.vector("x")[settled] - expected)) < 0.02
+    assert binary.vector("idd")[settled][0] > 0
+
+
+# Lookup
+
+def test_missing_vector_is_key_error(tmp_path, raw_writer):
+    wave = read_raw(raw_writer(tmp_path / "a.raw", columns()))
+    with pytest.raises(KeyError, match="no vector 'clk'"):
+        wave.vector("clk")
+    with pytest.raises(WaveformError):
+        wave.vector("bit_valid")
+
+
+def test_ambiguous_vector(tmp_path, raw_writer):
+    written = columns()
+    written["i(x)"] = written["v(x)"]
+    wave = read_raw(raw_writer(tmp_path / "a.raw", written))
+    with pytest.raises(WaveformError, match="ambiguous"):
+        wave.vector("x")
+
+
+# Unreadable files
+
+def test_missing_file(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(WaveformError, match="empty"):
+        read_raw(tmp_path / "empty.raw")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_header.txt", "unparsed header line"),
+    ("garbled_value.txt", "unparsed value"),
+])
+def test_garbled_cases(case, message):
+    with pytest.raises(WaveformError, match=message):
+        read_raw(CASES / case)
+
+
+def test_not_a_raw_file(tmp_path):
+    (tmp_path / "noise.raw").write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(WaveformError):
+        read_raw(tmp_path / "noise.raw")
+
+
+def test_complex_data(tmp_path, raw_writer):
+    with pytest.raises(WaveformError, match="only real"):
+        read_raw(raw_writer(tmp_path / "a.raw", columns(), flags="complex"))
+
+
+def test_not_a_transient(tmp_path, raw_writer):
+    written = {"frequency": np.arange(1.0, 5.0), "v(x)": np.zeros(4)}
+    with pytest.raises(WaveformError, match="not time"):
+        read_raw(raw_writer(tmp_path / "a.raw", written))
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_truncated(tmp_path, raw_writer, binary):
+    path = raw_writer(tmp_path / "a.raw", columns(), binary=binary, points=51)
+    with pytest.raises(WaveformError, match="truncated, header says 51 points, file holds 50"):
+        read_raw(path)
+
+
+def test_truncated_mid_point(tmp_path, raw_writer):
+    path = raw_writer(tmp_path / "a.raw", columns())
+    path.write_bytes(path.read_bytes()[:-12])
+    with pytest.raises(WaveformError, match="truncated"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_time_not_increasing(tmp_path, raw_writer, binary):
+    written = columns()
+    written["time"][20] = written["time"][19]
+    with pytest.raises(WaveformError, match="not increasing at point 20"):
+        read_raw(raw_writer(tmp_path / "a.raw", written, binary=binary))
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_nan(tmp_path, raw_writer, binary):
+    written = columns()
+    written["vm"][7] = np.nan
+    with pytest.raises(WaveformError, match="vm is not finite at point 7"):
+        read_raw(raw_writer(tmp_path / "a.raw", written, binary=binary))
+
+
+# The chaos post step end to end
+
+def run_post(arguments, capsys):
+    code = chaos_post.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def figures(text):
+    pairs = (line.split(" = ") for line in text.strip().splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def test_post_known_answer(chaos_raw):
+    path, _, answers = chaos_raw
+    environment = dict(os.environ, SIGNOFF_DIR=str(path.parent))
+    result = subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == list(answers)
+
+    assert found["line_pct"] == pytest.approx(answers["line_pct"], abs=0.5)
+    assert found["centroid_mhz"] == pytest.approx(answers["centroid_mhz"], rel=0.005)
+    assert found["ones_fraction"] == pytest.approx(answers["ones_fraction"], abs=1e-6)
+    for name in ("power_mw", "power_supply_mw", "power_logic_estimate_mw"):
+        assert found[name] == pytest.approx(answers[name], rel=1e-3)
+    for name in ("startup_crossings", "bits_ok", "valid_bits"):
+        assert found[name] == answers[name]
+
+
+def test_post_plots(chaos_raw, tmp_path, capsys):
+    path, _, _ = chaos_raw
+    code, out, err = run_post(["--raw", path, "--plot", tmp_path / "plots"], capsys)
+    assert code == 0, err
+    for name in ("chaos_attractor.png", "chaos_spectrum.png"):
+        assert (tmp_path / "plots" / name).stat().st_size > 1000
+
+
+def test_post_missing_file(tmp_path, capsys):
+    code, out, err = run_post(["--raw", tmp_path / "chaos.raw"], capsys)
+    assert code != 0 and out == "" and "cannot read" in err
+
+
+def test_post_no_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, out, err = run_post([], capsys)
+    assert code != 0 and out == "" and "SIGNOFF_DIR" in err
+
+
+def test_post_missing_vector(chaos_raw, tmp_path, raw_writer, capsys):
+    _, written, _ = chaos_raw
+    written = {name: values for name, values in written.items() if name != "bit_valid"}
+    path = raw_writer(tmp_path / "chaos.raw", written)
+    code, out, err = run_post(["--raw", path], capsys)
+    assert code != 0 and out == "" and "no vector 'bit_valid'" in err
+
+
+def test_post_truncated(chaos_raw, tmp_path, capsys):
+    path, _, _ = chaos_raw
+    short = tmp_path / "chaos.raw"
+    short.write_bytes(path.read_bytes()[:-64 * 1000])
+    code, out, err = run_post(["--raw", short], capsys)
+    assert code != 0 and out == "" and "truncated" in err
+
+
+def test_post_wrong_edge_count(chaos_raw, tmp_path, raw_writer, capsys):
+    from conftest import clock
+
+    _, written, _ = chaos_raw
+    written = dict(written, **{"v(clk)": clock(written["time"], written["vdd"], 1.01e-7)})
+    path = raw_writer(tmp_path / "chaos.raw", written)
+    code, out, err = run_post(["--raw", path], capsys)
+    assert code != 0 and out == "" and "expected 200" in err
