@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, and who were given only the requirement and the plan. Each of them worked concrete cases through it and reported only faults they could show. A second round, on the same plan, added the three cases at the end of the table (SR-1 to SR-3). Those were found by reading alone, and nothing was simulated for them. The table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not covered yet" means that no test in the project exercises the case today, and the case then stands in signoff/pending.
+
+The first circuit departs from the plan in two places, and the table says where. The state capacitance is about 2.1 pF, so tau is near 3 ns rather than 1.5 ns, because lag in the copies and at vs raises the centroid well above 0.041/tau. The integrators are inverting and the copies alternate in sign, so that only one half-size gate hangs on each inverted node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - serious
+     - With tau = 4.5 ns the centroid of X would be about 9 MHz and X would cross mid-rail only about 8 times each way in 2 us.
+     - tau was chosen from the centroid of the real loop, not from 0.041/tau alone. With about 2.1 pF a node the centroid is inside 15 to 45 MHz at tt.
+     - tests/test_jerk.py checks 0.0406/tau for the ideal equation. The chaos bench prints centroid_mhz and startup_crossings at every corner.
+   * - DR-2
+     - serious
+     - A leak of 1/(gm ro) on each state node kills the growth of the scroll at gm ro near 20.
+     - Not fixed yet. The plain L = 0.5 um unit gives a DC gain of about 35 at st, short of 100.
+     - The integrator bench prints dc_gain at every corner. The row stands in signoff/pending.
+   * - DR-3
+     - serious
+     - A linear V-to-I after a rail-to-rail inverter gives a transition of 0.3 to 0.6 Vu, and the core stays on one scroll.
+     - Two inverters in cascade drive a current-steering PMOS pair.
+     - The sign_vi bench prints width_mv. The chaos bench prints startup_crossings and ones_fraction.
+   * - DR-4
+     - serious
+     - A plain sign inverter trips far from vm and biases the bits.
+     - The sign inverter is the replica unit on the same rail.
+     - The sign_vi bench prints trip_mv. The chaos bench prints ones_fraction.
+   * - DR-5
+     - serious
+     - The comparator kicks X and an undecoupled vm unequally, which moves the threshold by tens of mV.
+     - vm carries a MIM equal to the state cap. The comparator pair is small.
+     - The sa_comp bench prints kick_mv and kick_diff_mv. The chaos bench prints bits_ok and line_pct.
+   * - DR-6
+     - serious
+     - A start with no operating point puts the caps far from vm, and linear transconductors can lock into a rail-to-rail cycle.
+     - Not fixed yet. The ic outputs have no current limit in this first cut.
+     - The rail_starts bench starts the core from the 8 rail combinations and prints worst_line_pct and stuck_starts.
+   * - DR-7
+     - serious
+     - gm R holds for the bias NMOS only, so a drifts and lag-1 autocorrelation leaves 0.2.
+     - RS and R_B are built of one res_high_po segment (3 and 8 of them). The gm tracking of the units over corners is not closed yet.
+     - The bias_gm and core_a benches print gm_rb and a_eff. The model bench is not built yet.
+   * - DR-8
+     - serious
+     - Small gates give a unit trip sigma of about 4.7 mV, and the 16 mismatch samples fail.
+     - Not fixed yet. Mismatch is the next stage of the work.
+     - ones_fraction_mismatch in 16 fixed-seed samples. Stands in signoff/pending.
+   * - DR-9
+     - moderate
+     - Output conductance on the copy outputs lowers a and leaves a net current in vm.
+     - Not fixed yet. The core_a bench measures a with the conductances included.
+     - The core_a bench prints a_eff and vm_error_pct.
+   * - DR-10
+     - moderate
+     - A model with a hard sign, no sign delay and no pole at vs misses the centroid by 13 to 55%.
+     - Not built yet. The model is a later stage.
+     - model_agreement, pending.
+   * - DR-11
+     - moderate
+     - RST_N released on a CLK edge races the co-simulation, and a long warm-up eats the window.
+     - RST_N is released at 1.02 us, between the rising edge at 1.0 us and the falling edge at 1.05 us that trng_ctrl uses (1.05 us would fall on that edge). The warm-up is 16 clocks and the run ends at 23.3 us.
+     - function_typical at tt.
+   * - DR-12
+     - moderate
+     - An undefined capture edge and default bridge delays make the latency depend on the decision time.
+     - The decision is on the rising edge and the capture on the falling edge. Every bridge delay is set, and bits_ok pairs at a fixed latency.
+     - function_typical, and the raw-pattern case of the trng_ctrl bench.
+   * - DR-13
+     - moderate
+     - d_cosim draws no supply current, so power_mw leaves out the logic.
+     - The chaos post step adds 50 uA at the supply and prints it as power_logic_estimate_mw.
+     - power at tt.
+   * - DR-14
+     - moderate
+     - A full sign-off runs about 34 whole-circuit simulations.
+     - Faults are aimed at the rail loop deck. The whole circuit is about 120 MOSFETs.
+     - The CPU time of one chaos run at tt is recorded in the design notes.
+   * - DR-15
+     - serious
+     - Standard-threshold units have no headroom at slow_cold.
+     - Units, replica, sign inverter, comparator pair and the pass device are LVT, on one regulated rail vgm.
+     - rail_stability at every corner.
+   * - DR-16
+     - serious
+     - With EN toggled while VDD is up, BIT_VALID returned before the core had settled.
+     - EN low clears the warm-up, which runs 16 clocks after the later of reset release and the synchronised EN rise.
+     - The trng_ctrl bench cases with EN low for 1 and 5 clocks. The enable-toggle deck at slow_cold and fast_hot is not built yet and stands in signoff/pending.
+   * - SR-1
+     - serious
+     - The pole at vs and the inverter poles of the copies raise the growth rate of the scroll, and the loop lag has no budget.
+     - Still open. The first circuit meets its centroid by choosing the state capacitance, and the integrator bench prints the copy phase. A lag budget and a zero in series with each MIM are not built yet.
+     - Not covered yet, listed in signoff/pending.
+   * - SR-2
+     - serious
+     - The rows that the specification sets on the extracted core would be run on the schematic core.
+     - Not built yet. Once chaos_core is drawn, the chaos and agree benches must load its extracted netlist at every corner and fail if it is missing or older than the layout.
+     - Not covered yet, listed in signoff/pending.
+   * - SR-3
+     - serious
+     - A short EN low pulse between two falling edges was missed by the synchroniser, and bits from a restarting core were strobed as valid.
+     - EN low clears the synchroniser, the warm-up counter and BIT_VALID at once. Only the rise of EN is synchronised.
+     - The short-pulse case of the trng_ctrl bench (EN low from 10.06 to 10.14 us).

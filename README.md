@@ -1,0 +1,77 @@
+# driftchaos
+
+driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Three gm-C integrators and one CMOS inverter realise the jerk system -X''' = a(X'' + X' + X - sgn X), a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block delivers the raw bit with its valid strobe and a health alarm. The analog core never switches, and nothing in it is trimmed.
+
+```
+            +-------------------------------------------------+
+  EN ------>| bias_cgm: beta multiplier on res_high_po R_B    |--- nbias, pbias ----+
+            +-------------------------------------------------+                    |
+            +-------------------------------------------------+                    |
+            | vm_replica: replica unit, rail loop, vm decap    |--- vgm, vm ------+ |
+            +-------------------------------------------------+                  | |
+            +--------------------------- chaos_core ----------------------+     | |
+            |  vs -> [int z] -> z -> [int y] -> y -> [int x] -> x          |<----+-+
+            |   ^        copies of z, y, x and the sign current -> vs       |
+            |   +-- RS --+   twins of the same currents -> vm             |
+            +-------------------------------------------|------------------+
+  CLK ----------------------------> sa_comp (clock buffer, StrongARM, SR latch) <- x, vm -> RAW
+  RST_N, EN, RAW --> trng_ctrl (enable synchroniser, warm-up, bit register) --> BIT, BIT_VALID, ALARM
+```
+
+## How it works
+
+Every integrator is an LVT inverter (the unit) on the regulated rail vgm, charging a grounded MIM capacitor. The units are inverting, so the states alternate in sign along the chain, and the copies that feed the summing node vs are taken from the state or from its inverse (stb, made by a half-size inverter into a diode of equal size) so that the loop realises the jerk equation. Every current that enters vs has an equal and opposite twin that enters vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier. RS is two segments of the same res_high_po as the bias resistor R_B, so a = gc RS is set by a ratio of two resistors. This complementary current return is the technique that sets the design apart.
+
+| State | Integrator input | Copy into vs | Twin into vm |
+|---|---|---|---|
+| z | vs | +gc z, from zb | -gc z, from z |
+| y | z | -gc y, from y | +gc y, from yb |
+| x | y | +gc x, from xb | -gc x, from x |
+| sign | x | -Is sgn x | +Is sgn x |
+
+With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the jerk equation with tau = C/gm, a = gc RS and Vu = Is/gc. The comparator compares x with vm.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| EN | in | enable; low turns the bias, rail and core off and clears the warm-up |
+| RST_N | in | asynchronous reset of the logic, active low |
+| CLK | in | 10 MHz sampling clock; the comparator decides on the rising edge |
+| BIT | out | raw bit, changes on the falling edge after its decision |
+| BIT_VALID | out | high from 16 clocks after the later of reset release and the synchronised rise of EN; low in reset, while EN is low and while ALARM is set |
+| ALARM | out | health alarm, sticky until reset (the health tests are not built yet, so it is held low) |
+
+## Results
+
+Figures from `signoff run signoff/driftchaos.toml` (run 1 of this tree, schematic netlists with estimated wire loads, no layout yet). The binding rows are the specification's. A figure listed in signoff/pending is not met.
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs the tools of the machine image: ngspice 45, xschem, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, matplotlib and pytest comes from requirements.txt.
+
+Run the main job, the whole circuit at typical with its attractor and spectrum plots in doc/plots:
+
+    make chaos-typical
+
+Run the tests, which build everything from source, run the Python and logic tests, then `signoff run` on each configuration in signoff/, and print signoff/pending:
+
+    make test
+
+The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as device lists (NAME.cell) and the xschem schematics and symbols generated from them by tools/schgen.py |
+| spice/ | the levels above the leaf cells, and the co-simulation wrapper of the logic |
+| rtl/ | SystemVerilog logic |
+| benches/ | ngspice decks and their Python post steps |
+| driftchaos/ | measurement code (waveform reader, spectrum, bits, crossings, power, the ideal equation) |
+| tests/ | Python and logic tests, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes and plots |

@@ -1,0 +1,31 @@
+# Design notes
+
+Each design failure met while building driftchaos, with its cause and its fix. Figures name the run that gave them. All of them come from the schematic netlists unless a note says otherwise.
+
+## Unit transconductance read at half its value
+
+The first unit characterisation held the test inverter's output at vm with a voltage source and drove its input from vm. The output current then flowed into vm, which moved, and the input moved with it. It read 354 uS where the device operating points give 715 uS (409 uS n and 305 uS p at a 1.4 V rail, ngspice op, tt). The first core, sized from the wrong figure, had tau near 0.8 ns and a near 1.6 and oscillated at about 200 MHz. We now hold outputs at a separate ideal reference in block benches, never at the replica's own node.
+
+## Loop lag in the inverted copies
+
+A first core drove the next integrator from the inverted state node stb, so that every integrator was non-inverting. stb then carried three gates behind the 1/gm of a half-size diode, about 0.4 tau of lag in the loop, and the linear core was unstable at about 200 MHz with the sign path disabled. The integrators are now inverting and are driven straight from the previous state. Only the copies of z and x and the twin of y go through stb, each into one half-size gate. The polarity table in the README follows from this.
+
+## Centroid too high with C = 1.3 pF
+
+With 1.3 pF on each state node, the chaos was present (4.9% line over 8 us) but the centroid was 53 MHz against the 15 to 45 MHz window, with about 56 upward crossings per us. Lag in the copies and the vs pole, and the low integrator gain, make the attractor switch scrolls far more often than the ideal equation. The state capacitance was raised to about 2.1 pF (32 x 32 um MIM). With an ideal rail that gave a centroid of 33 MHz and a 3.5% line over 20 us at tt.
+
+## Standard-threshold pass device
+
+The rail's pass device was first a standard-threshold PMOS of W = 10 um, L = 0.5 um. The kit's pfet_01v8 carries only 18 uA there at 1.1 V of gate drive, so the rail stayed near 0 V. The pass device is now LVT, W = 60 um, L = 0.35 um.
+
+## Sense device reversed
+
+The first rail loop compared the sense current at the pass gate itself. The pass gate sits near 1.1 V, above the rail, so the sense PMOS ran with its drain above its source and the loop never closed. A PMOS follower now shifts the error node, which sits near 0.4 V, up to the pass gate.
+
+## Inversion gain short of -1
+
+The inverter and diode of equal size that make stb give a gain of about -0.93, because both output conductances load the diode. The inverter is now 6% wider. This moved the vm error only from -0.082 to -0.074 V per volt of x, so most of that error has another cause, and it is still open (see signoff/pending).
+
+## vm ripple with the chaotic core as load
+
+With the whole core running, vm moves by about 10 mV rms and 40 mV peak to peak, and it falls as x rises. The vm start-up row asks for 5 mV, so it is missed on that ripple and not on the start-up itself. The cause is the imperfect cancellation of the copy and twin currents at vm, together with the output conductances at vs and vm. It is listed in signoff/pending.
