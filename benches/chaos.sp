@@ -27,11 +27,12 @@ calarm alarm 0 50f
 
 .control
 set num_threads=1
-save v(xana.x) v(xana.vm) v(clk) v(bit) v(bit_valid) v(vdd) i(vsup)
+save v(xana.x) v(xana.vm) v(xana.xcomp.ck) v(bit) v(bit_valid) v(vdd) i(vsup)
 tran 0.1n 23.3u 0 0.1n uic
 let x = v(xana.x)
 let vm = v(xana.vm)
-let clk = v(clk)
+* the comparator's own clock, after its buffer
+let clk = v(xana.xcomp.ck)
 let bit = v(bit)
 let bit_valid = v(bit_valid)
 let vdd = v(vdd)

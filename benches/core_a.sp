@@ -20,14 +20,16 @@ ry y_source y 100
 rx x_source x 100
 
 * The probe reads the net current that the core sends into the replica's vm
-vvm vm core_vm 0
+vvm vm vm_link 0
+rvm_link vm_link core_vm 1m
 xcore vdd 0 vgm nbias pbias core_vm vs z y x chaos_core
 
-* Copy of RS at the voltages across the core's own, for the current into vs
-ers_vm rs_vm 0 core_vm 0 1
-ers_vs rs_vs_source 0 vs 0 1
-vrs rs_vs_source rs_vs 0
-xrs_copy rs_vm rs_vs 0 sky130_fd_pr__res_high_po W=1.41 L=7.5 mult=1 m=1
+* Holds for vs and the core's vm, open in the running circuit. Closed, with
+* the link to the replica open, they read the current a state sends into vs.
+rvs_hold vs vs_hold 1e12
+vvs_hold vs_hold 0 dc 0.7
+rvm_hold core_vm vm_hold 1e12
+vvm_hold vm_hold 0 dc 0.7
 
 .control
 set num_threads=1
@@ -47,6 +49,11 @@ foreach side 1 -1
     alter vy dc=$&vm_now
     alter vx dc=$&x_now
   end
+  op
+  let vs_now = v(vs)
+  let vm_now = v(core_vm)
+  alter vvs_hold dc=$&vs_now
+  alter vvm_hold dc=$&vm_now
 
   * Step each state by +-2 mV, the others held
   foreach k 1 2 3
@@ -55,18 +62,28 @@ foreach side 1 -1
     dc vd$state -2m 2m 2m
     let step = v($state)[2] - v($state)[0]
     let a_state = $sign*(v(vs)[2] - v(vs)[0])/step
-    let into_vs = i(vrs)[2] - i(vrs)[0]
-    let into_vm = i(vvm)[0] - i(vvm)[2]
-    let vm_share = 100*abs(into_vm/into_vs)
-    set a_values = ( $a_values $&a_state )
+    let into_vm = (i(vvm)[0] - i(vvm)[2])/step
+    set a_state = "$&a_state"
+    set into_vm = "$&into_vm"
+
+    alter rvm_link 1e12
+    alter rvs_hold 1m
+    alter rvm_hold 1m
+    dc vd$state -2m 2m 2m
+    let into_vs = (i(vvs_hold)[2] - i(vvs_hold)[0])/(v($state)[2] - v($state)[0])
+    let vm_share = 100*abs($into_vm/into_vs)
+    alter rvm_link 1m
+    alter rvs_hold 1e12
+    alter rvm_hold 1e12
+
+    set a_values = ( $a_values $a_state )
     set vm_shares = ( $vm_shares $&vm_share )
-    echo "x side $side, state $state: a $&a_state, vm share $&vm_share %"
+    echo "x side $side, state $state: a $a_state, vm share $&vm_share %"
   end
 end
 
 * Worst of the six steps, a taken by its distance from 0.8
 op
-let rs_kohm = 1e-3*(v(vs) - v(core_vm))/i(vrs)
 let a_eff = -1
 let a_error = -1
 let vm_error_pct = -1
@@ -88,6 +105,6 @@ if count <> 6
   let a_eff = -1
   let vm_error_pct = 1e3
 end
-print a_eff vm_error_pct rs_kohm
+print a_eff vm_error_pct
 .endc
 .end

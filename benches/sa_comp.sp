@@ -1,4 +1,4 @@
-sa_comp block bench: kickback, threshold, resolution, delay and supply current
+sa_comp block bench
 
 .param dvin=0 span=0 tramp=5u preset=0
 
@@ -60,6 +60,8 @@ let pcase[3] = 1
 let pcase[5] = 1
 
 * Kickback with equal inputs, two rising and two falling edges in steady state
+* kick_mv is the step that stays on inp 20 ns after an edge, kick_peak_mv the largest excursion
+* before then, and kick_diff_mv the largest change of inp minus inn while the latch decides.
 tran 20p 600n
 linearize
 let dt = 20p
@@ -168,18 +170,47 @@ while kc[0] < 6
   let dt = 20p
   let ki = kc[0]
   let d = dcase[$&ki]
-  let hv = half[0]
   let level = 0.9 * vd[0]
   if d < 0
     let level = 0.1 * vd[0]
   end
-  let t_clk = -1
-  let t_q = -1
-  meas tran t_clk when v(clk)=$&hv rise=1 from=99n to=102n
-  meas tran t_q when v(q)=$&level cross=last from=100n to=149n
   let vp = v(inp)
   let vn = v(inn)
   let vq = v(q)
+  let vc = v(clk)
+
+  * Clock midpoint, then the last sample where q is short of its settled level
+  let ic0 = floor(99n / dt + 0.5)
+  let ic1 = floor(102n / dt + 0.5)
+  let seg = vc[$&ic0,$&ic1]
+  let short = seg lt half[0]
+  let rank = vector(length(seg)) + 1
+  let pick = short * rank
+  let below = vecmax(pick) - 1
+  if below < 0
+    let checks_failed[0] = checks_failed[0] + 1
+    let below = 0
+  end
+  let ia = ic0 + below
+  let ib = ia + 1
+  let t_clk = dt * (ia + (half[0] - vc[$&ia]) / (vc[$&ib] - vc[$&ia]))
+  let iq0 = floor(100n / dt + 0.5)
+  let iq1 = floor(149n / dt + 0.5)
+  let seg = vq[$&iq0,$&iq1]
+  let short = seg lt level
+  if d < 0
+    let short = seg gt level
+  end
+  let rank = vector(length(seg)) + 1
+  let pick = short * rank
+  let last = vecmax(pick) - 1
+  if last < 0
+    let checks_failed[0] = checks_failed[0] + 1
+    let last = 0
+  end
+  let ia = iq0 + last
+  let ib = ia + 1
+  let t_q = dt * (ia + (level - vq[$&ia]) / (vq[$&ib] - vq[$&ia]))
   let idd = -i(vvdd)
   let ie = floor(100n / dt + 0.5)
   let i149 = floor(149n / dt + 0.5)
@@ -203,12 +234,7 @@ while kc[0] < 6
     end
   end
   let correct[$&ki] = ok
-  let delays[$&ki] = 1e6
-  if t_clk > 0
-    if t_q > t_clk
-      let delays[$&ki] = 1e9 * (t_q - t_clk)
-    end
-  end
+  let delays[$&ki] = 1e9 * (t_q - t_clk)
   let supplies[$&ki] = mean(idd[$&ie,$&i199])
   let kc[0] = kc[0] + 1
 end
@@ -227,6 +253,9 @@ let supply_hold_ua = 1e6 * supply_hold[0]
 let failed = checks_failed[0]
 if failed > 0
   let kick_mv = 1e6
+  let kick_peak_mv = 1e6
+  let kick_diff_mv = 1e6
+  let hysteresis_mv = 1e6
   let threshold_mv = 1e6
   let resolve_1mv = 0
   let delay_ns = 1e6

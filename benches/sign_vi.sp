@@ -18,7 +18,7 @@ vsweep sweep 0 dc 0
 bx x_source 0 v=v(vm)+v(sweep)
 rx x_source x 1k
 
-xdut vdd 0 vgm nbias pbias vm x sn sp sign_vi
+xdut vdd 0 vgm nbias pbias x sn sp sign_vi
 
 * Outputs held at vm, each probe reads the current the cell delivers
 ehold out_hold 0 vm 0 1

@@ -13,9 +13,9 @@ xcore vdd 0 vgm nbias pbias vm vs z y x chaos_core
 set num_threads=1
 tran 1n 9u uic
 
-* final values at the end of each case
-meas tran vm_ramp find v(vm) at=4.9u
-meas tran vm_en find v(vm) at=8.9u
+* final values: the mean over the last microsecond of each case, since the running core leaves some ripple on vm
+meas tran vm_ramp avg v(vm) from=3.9u to=4.9u
+meas tran vm_en avg v(vm) from=7.9u to=8.9u
 
 * last time outside the 5 mV band, counted from the ramp end and the EN rise
 let band = 5m

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
-T {@symname} -60 105 0 0 0.3 0.3 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -20 -80 80 {}
+L 4 80 -20 80 80 {}
+T {@symname} -60 85 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
@@ -25,12 +25,9 @@ T {vgm} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=inout}
 L 7 -100 60 -80 60 {}
 T {nbias} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=pbias dir=inout}
-L 7 -100 80 -80 80 {}
-T {pbias} -75 74 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vm dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=pbias dir=inout}
 L 7 100 0 80 0 {}
-T {vm} 75 -6 0 1 0.2 0.2 {}
+T {pbias} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=x dir=inout}
 L 7 100 20 80 20 {}
 T {x} 75 14 0 1 0.2 0.2 {}

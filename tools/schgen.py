@@ -99,6 +99,8 @@ def schematic(path, folder):
                     label(x + px, y + py, net)
             elif kind == "W":
                 _, name, value, plus, minus = words
+                if not name.lower().startswith("c"):
+                    raise CellError(f"wire load {name} must start with c, or ngspice reads another element")
                 lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=\"wire load estimate\"}}")
                 for (px, py), net in zip(CAP_PINS, (plus, minus)):
                     label(x + px, y + py, net)

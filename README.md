@@ -45,9 +45,43 @@ With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the
 
 ## Results
 
-Figures from `signoff run signoff/driftchaos.toml` (run 1 of this tree, schematic netlists with estimated wire loads, no layout yet). The binding rows are the specification's. A figure listed in signoff/pending is not met.
+Figures from one full `signoff run signoff/driftchaos.toml` on the committed circuits, made before this table was written. They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| spectral_line (%) | at most 10 | 3.5 | 2.2 | 99.96 | pending |
+| centroid (MHz) | 15 to 45 | 18.3 | 15.7 | 46.1 | pending |
+| ones_fraction | 0.38 to 0.62 | 0.39 | 0.50 | 0.00 | pending |
+| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.02 to 0.875 | | | pending |
+| startup_crossings | at least 10 | 23 | 22 | 0 | pending |
+| power (mW), tt only | at most 2 | 1.117 (1.027 supply, 0.09 logic estimate) | | | met |
+| function_typical, tt only | at least 190 of 200 | 196 | | | met |
+| function | at least 190 of 200 | 196 | 196 | 200 | met |
+| bias_startup (ns) | at most 500 | 47 | 58 | 40 | met |
+| vm_startup (ns) | at most 500 | 3900 | 3900 | 3900 | pending |
+| rail_stability (deg) | at least 60 | 82 | 84 | 79 | met |
+| lag1_autocorrelation, model_agreement, logic and flow rows | | | | | not built |
+
+The project's own block rows, from the same run:
+
+| Row | Budget | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| integrator_tau (ns) | 1.2 to 2.1 | 3.37 | 4.86 | 2.54 | pending |
+| integrator_dc_gain | at least 100 | 36 | 41 | 27 | pending |
+| integrator_linearity (%) | at most 20 | 11.7 | 25.9 | 12.6 | pending |
+| effective_a | 0.744 to 0.856 | 0.417 | 0.395 | 0.390 | pending |
+| sign_transition (mV) | at most 5 | 0.32 | 0.33 | 1.22 | met |
+| sign_asymmetry | 0.98 to 1.02 | 0.994 | 0.975 | 1.002 | pending |
+| sign_trip (mV) | -4 to 4 | -0.51 | -0.56 | -0.46 | met |
+| comparator_kick (mV) | at most 2 | 0.12 | 0.18 | 0.05 | met |
+| comparator_resolution | 1 mV both signs | 1 | 1 | 1 | met |
+| comparator_delay (ns) | at most 20 | 2.26 | 3.17 | 1.76 | met |
+| rail_start_lock (starts) | 0 of 8 | 8 | 8 | 8 | pending |
+
+The whole circuit has 119 MOSFETs. Its attractor and spectrum at tt, from `make chaos-typical` on the same netlists, are in doc/plots.
+
+![Attractor of x at tt](doc/plots/chaos_attractor.png)
+![Spectrum of x at tt](doc/plots/chaos_spectrum.png)
 
 ## Setting up and running
 

@@ -29,3 +29,11 @@ The inverter and diode of equal size that make stb give a gain of about -0.93, b
 ## vm ripple with the chaotic core as load
 
 With the whole core running, vm moves by about 10 mV rms and 40 mV peak to peak, and it falls as x rises. The vm start-up row asks for 5 mV, so it is missed on that ripple and not on the start-up itself. The cause is the imperfect cancellation of the copy and twin currents at vm, together with the output conductances at vs and vm. It is listed in signoff/pending.
+
+## Sign twin short by 40%
+
+The first steering pair was W = 4 um, with its reference side gated from vm. While x was above its trip, the reference side lifted the tail node to about 1.57 V, the tail mirror left saturation, and the twin into vm carried about 17 uA against 29 uA into vs (sign_vi bench, tt). vm then moved by about 17 mV between the two scrolls. The pair is now W = 16 um, and its reference side is driven from the first inverter's output, opposite to the steering side, so the tail node sits near 0.5 V in both states. The sink units are 2.5% wider than the bias unit to balance the tail mirror's higher drain voltage. Delta is now 0.994 at tt and 0.975 at slow_cold (sign_vi bench). vm ripple in the start-up bench fell from 23 mV to about 6 mV at the end of the window.
+
+## Whole-circuit results at tt while tuning a
+
+With RS as two of five bias resistor segments (ratio 0.40), two chaos runs at tt gave line shares of 9.6% and 15.1% with centroids near 17 MHz, because the record was dominated by slow scroll switching. With RS as three of eight segments (ratio 0.375) the line fell to about 3.5% with a centroid of 16 to 18 MHz (chaos bench, `signoff sim ... chaos --corner tt`).
