@@ -1,7 +1,6 @@
 """Figures of the chaos bench from its raw file."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from driftchaos import MeasurementError
 from driftchaos import bits, crossings, power, spectrum
-from driftchaos.waveform import WaveformError, read_raw
+from driftchaos.waveform import WaveformError, read_raw, bench_raw
 
 VECTORS = ("x", "vm", "clk", "bit", "bit_valid", "vdd", "idd")
 
@@ -37,15 +36,6 @@ def arguments(argv):
                         help="logic current budget in A")
     parser.add_argument("--plot", type=Path, help="folder for the attractor and spectrum plots")
     return parser.parse_args(argv)
-
-
-def raw_path(options):
-    if options.raw is not None:
-        return options.raw
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no --raw given and SIGNOFF_DIR is not set")
-    return Path(folder) / "chaos.raw"
 
 
 def measure(wave, options):
@@ -104,7 +94,7 @@ def plot(folder, time, x, options):
 def main(argv=None):
     options = arguments(argv)
     try:
-        wave = read_raw(raw_path(options))
+        wave = read_raw(bench_raw(options.raw, "chaos.raw"))
         x, figures = measure(wave, options)
         if options.plot is not None:
             plot(options.plot, wave.time, x, options)

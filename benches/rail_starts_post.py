@@ -1,7 +1,6 @@
 """Figures of the rail-start bench from its raw file."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from driftchaos import MeasurementError
 from driftchaos import spectrum
-from driftchaos.waveform import WaveformError, read_raw
+from driftchaos.waveform import WaveformError, read_raw, bench_raw
 
 STARTS = 8
 START = 1e-6
@@ -35,15 +34,6 @@ def arguments(argv):
     parser.add_argument("--excursion-limit", type=float, default=EXCURSION_LIMIT,
                         help="excursion of X from vm in V above which a start is stuck")
     return parser.parse_args(argv)
-
-
-def raw_path(options):
-    if options.raw is not None:
-        return options.raw
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no --raw given and SIGNOFF_DIR is not set")
-    return Path(folder) / "rail_starts.raw"
 
 
 def label(index):
@@ -90,7 +80,7 @@ def measure(wave, options):
 def main(argv=None):
     options = arguments(argv)
     try:
-        wave = read_raw(raw_path(options))
+        wave = read_raw(bench_raw(options.raw, "rail_starts.raw"))
         results = measure(wave, options)
         figures = summarise(results, options.line_limit, options.excursion_limit)
     except (WaveformError, MeasurementError, OSError) as error:

@@ -167,3 +167,13 @@ def read_raw(path):
         raise WaveformError(f"{path}: time is not increasing at point {row} "
                             f"({data[row - 1, 0]:.6g} then {data[row, 0]:.6g})")
     return Waveform(names, data, path)
+
+
+def bench_raw(path, name):
+    """The raw file given on the command line, or NAME in the run folder signoff sets."""
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError(f"no --raw given and SIGNOFF_DIR is not set, so {name} cannot be found")
+    return os.path.join(folder, name)
