@@ -37,3 +37,11 @@ The first steering pair was W = 4 um, with its reference side gated from vm. Whi
 ## Whole-circuit results at tt while tuning a
 
 With RS as two of five bias resistor segments (ratio 0.40), two chaos runs at tt gave line shares of 9.6% and 15.1% with centroids near 17 MHz, because the record was dominated by slow scroll switching. With RS as three of eight segments (ratio 0.375) the line fell to about 3.5% with a centroid of 16 to 18 MHz (chaos bench, `signoff sim ... chaos --corner tt`).
+
+## CPU time of the whole circuit
+
+One chaos run at tt (the deck that `signoff run` wrote for the tt corner, run again alone with `/usr/bin/time -v ngspice -b run.sp`) took 165 s of user CPU time and 3.0 minutes of wall time on one thread, with 164 MB resident and 241,471 time points. The whole circuit has 119 MOSFETs. A full `signoff run` of the configuration, with 3 corners and 16 mismatch samples of the chaos bench, took about 11 minutes of wall time on 8 cores.
+
+## Integrator DC gain, attempt 1
+
+The integrator's DC gain at st is 27 to 41 against 100 (integrator bench). We tried cascoding the n and p devices of each ic unit, with the cascode gates set by a narrow long diode from one bias unit (vcn) and a narrow p diode from the rail (vcp), in a scratch copy of the tree. At tt this gave a DC gain of 271, a chaos line share of 3.4%, a centroid of 18.0 MHz and a ones fraction of 0.48 (chaos bench at tt). But gm fell to 549 uS, the gm deviation at +-240 mV grew from 12% to 33% at tt, and at fast_hot the DC gain was back at 35 because the cascode diodes do not track the units there. The core still locked onto one scroll at fast_hot (99.96% line). So the fast_hot lock is not caused by the DC gain alone, and the cascode was not adopted. The row stays pending after this first attempt.
