@@ -42,7 +42,7 @@ signoff: all
 
 # Main job: chaos bench at typical, with attractor and spectrum plots
 chaos-typical: all
-	signoff sim signoff/driftchaos.toml chaos --corner tt
+	signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0
 	$(PYTHON) benches/chaos_post.py --raw $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw --plot doc/plots
 
 clean:
