@@ -1,5 +1,12 @@
 sa_comp block bench
 
+* Loads of x and vm as in the circuit
+* w_state is the side of the core's state MIM, which vm's decap equals. The
+* device and wire load beside the MIM is an estimate, about 90 fF on either
+* node from an AC probe of the present core at tt and 1 GHz, less the MIM and
+* without the comparator.
+.param w_state=32 c_x_load=90f c_vm_load=90f
+
 .param dvin=0 span=0 tramp=5u preset=0
 
 vvdd vdd 0 {vdd}
@@ -8,15 +15,17 @@ vvdd vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
 
-* X stand-in: a 1 pF MIM node behind 1 MOhm, so a kick stays on it for about ten clocks
+* X stand-in behind 1 MOhm, so a kick stays on it for many clocks
 vinp inp_source 0 pwl(0 {0.7+dvin-span} 150n {0.7+dvin-span} {150n+tramp} {0.7+dvin+span} {150n+2*tramp} {0.7+dvin-span})
 rinp inp_source inp 1meg
-xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W={w_state} L={w_state} MF=1
+cinp_load inp 0 {c_x_load}
 
-* vm stand-in: the replica's 1.5 kOhm at 0.7 V with its 1 pF decap (about 0.98 pF at tt)
+* vm stand-in: the replica's 1.5 kOhm at 0.7 V
 vinn inn_source 0 0.7
 rinn inn_source inn 1.5k
-xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W={w_state} L={w_state} MF=1
+cinn_load inn 0 {c_vm_load}
 
 xdut vdd 0 clk inp inn q qb sa_comp
 
