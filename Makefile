@@ -9,7 +9,7 @@ LEAVES := bias_cgm vm_replica chaos_core sa_comp
 CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(LEAVES)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all sch check-sch netlist test signoff clean chaos-typical
+.PHONY: all sch check-sch netlist test signoff clean chaos-typical crossings
 
 all: check-sch netlist rtl
 
@@ -44,6 +44,21 @@ signoff: all
 chaos-typical: all
 	signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0
 	$(PYTHON) benches/chaos_post.py --raw $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw --plot doc/plots
+
+# Block benches at the corner crossings, outside CI, two simulations at a time
+CROSSINGS_CONFIG := crossings/driftchaos_crossings.toml
+CROSSINGS_BENCHES := bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp
+CROSSINGS_CORNERS := slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high
+CROSSINGS_OUT := $(BUILD)/signoff/driftchaos_crossings
+CROSSINGS_SIM := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 --out $(CROSSINGS_OUT)
+
+# signoff sim exits non-zero on any missed row, so the status is left to the
+# generator, which fails on a bench that did not run
+crossings: all
+	@mkdir -p $(BUILD)
+	$(CROSSINGS_SIM) 2>&1 | tee $(BUILD)/crossings.log
+	$(PYTHON) tools/crossings_doc.py --config $(CROSSINGS_CONFIG) --log $(BUILD)/crossings.log \
+	  --command "$(CROSSINGS_SIM)" --output doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)
