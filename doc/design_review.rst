@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, and who were given only the requirement and the plan. Each of them worked concrete cases through it and reported only faults they could show. A second round, on the same plan, added the three cases at the end of the table (SR-1 to SR-3). Those were found by reading alone, and nothing was simulated for them. The table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not covered yet" means that no test in the project exercises the case today, and the case then stands in signoff/pending.
 
+A third round read the first circuit's netlists and ran single-corner simulations of it. Its findings are CR-1 to CR-9 at the end of the table.
+
 The first circuit departs from the plan in two places, and the table says where. The state capacitance is about 2.1 pF, so tau is near 3 ns rather than 1.5 ns, because lag in the copies and at vs raises the centroid well above 0.041/tau. The integrators are inverting and the copies alternate in sign, so that only one half-size gate hangs on each inverted node.
 
 .. list-table::
@@ -93,7 +95,7 @@ The first circuit departs from the plan in two places, and the table says where.
      - serious
      - With EN toggled while VDD is up, BIT_VALID returned before the core had settled.
      - EN low clears the warm-up, which runs 16 clocks after the later of reset release and the synchronised EN rise.
-     - The trng_ctrl bench cases with EN low for 1 and 5 clocks. The enable-toggle deck at slow_cold and fast_hot is not built yet and stands in signoff/pending.
+     - The trng_ctrl bench cases with EN low for 1 and 5 clocks, and the enable_toggle deck at slow_cold and fast_hot, which counts valid bits strobed before X has made 10 crossings each way after EN rises (row enable_toggle).
    * - SR-1
      - serious
      - The pole at vs and the inverter poles of the copies raise the growth rate of the scroll, and the loop lag has no budget.
@@ -109,3 +111,48 @@ The first circuit departs from the plan in two places, and the table says where.
      - A short EN low pulse between two falling edges was missed by the synchroniser, and bits from a restarting core were strobed as valid.
      - EN low clears the synchroniser, the warm-up counter and BIT_VALID at once. Only the rise of EN is synchronised.
      - The short-pulse case of the trng_ctrl bench (EN low from 10.06 to 10.14 us).
+   * - CR-1
+     - serious
+     - The core does not realise the specified equation. gc RS is 0.54 by construction, the weights are 0.55, 0.52 and 0.42 to 0.52 at tt, and the DC gain is 27 to 41, so the orbit is held by the copies' saturation rather than by the sign.
+     - Open. Two redesigns were simulated and not adopted (design notes, integrator DC gain attempts 2 and 3). Cascoding every unit lifted the DC gain to 140 but cost the copies 19% of their gc at 100 mV. Cascoding only the integrating output gave a DC gain of 257 and weights of 0.59 to 0.81 at tt, and the core still locked at fast_hot.
+     - The integrator bench (dc_gain) and core_a (a_eff, each weight in its log) at every corner. Rows integrator_dc_gain and effective_a stand in signoff/pending.
+   * - CR-2
+     - serious
+     - At fast_hot the lower scroll leaves the copies' linear range, because Vu = Is/gc grows from 93 mV to 134 mV with the bias current.
+     - Open. Is still follows the beta multiplier, whose current times R_B rises by a third from tt to fast_hot (bias_gm). A sign current set by a temperature-stable voltage over res_high_po is needed.
+     - chaos at fast_hot (spectral_line, ones_fraction), pending.
+   * - CR-3
+     - serious
+     - The rail loop sets the units' current rather than their gm, and leaves regulation at ss, 1.71 V, -20 C with passives low.
+     - Open. A servo of a quarter replica held one R1 drop off its trip was simulated (attempt 3) and reached only 2.7 dB of loop gain. The crossing run shows the present loop in dropout at that corner.
+     - rail_loop at every corner, and make crossings (doc/crossings.md).
+   * - CR-4
+     - serious
+     - 11 of 16 mismatch samples are out of band.
+     - Open until the nominal core is centred.
+     - ones_fraction_mismatch, pending.
+   * - CR-5
+     - serious
+     - rail_starts, function, vm_start and core_a did not show what they claimed.
+     - rail_starts judges each start by its crossings each way and its late excursion within 2 us. bits_ok is 0 for a window with fewer than 10 crossings each way. vm settling is judged on a 100 ns running mean and the ripple is its own figure. core_a logs every weight.
+     - The post steps and their tests in tests/.
+   * - CR-6
+     - moderate
+     - The comparator bench loaded its inputs with 1 pF where X and vm carry about 2.1 pF.
+     - The bench loads both inputs with the state MIM (one parameter, w_state) plus 90 fF of gate and wire load read from the core at tt.
+     - sa_comp at every corner (kick_mv, delay_ns).
+   * - CR-7
+     - moderate
+     - The sign twin's error reaches 18 to 49% during the transition.
+     - Open.
+     - sign_vi, pending.
+   * - CR-8
+     - moderate
+     - bias_gm measured against a 3 x 6 um resistor rather than R_B's segments.
+     - Open.
+     - bias_gm, pending.
+   * - CR-9
+     - moderate
+     - The leaf cells were generated from a private device list and had no wires.
+     - sa_comp and bias_cgm are drawn in xschem as the source. The other cells are drawn once their redesign settles, so that none is drawn twice.
+     - xschem netlists every cell in make all, and the benches run on those netlists.

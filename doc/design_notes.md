@@ -45,3 +45,25 @@ One chaos run at tt (the deck that `signoff run` wrote for the tt corner, run ag
 ## Integrator DC gain, attempt 1
 
 The integrator's DC gain at st is 27 to 41 against 100 (integrator bench). We tried cascoding the n and p devices of each ic unit, with the cascode gates set by a narrow long diode from one bias unit (vcn) and a narrow p diode from the rail (vcp), in a scratch copy of the tree. At tt this gave a DC gain of 271, a chaos line share of 3.4%, a centroid of 18.0 MHz and a ones fraction of 0.48 (chaos bench at tt). But gm fell to 549 uS, the gm deviation at +-240 mV grew from 12% to 33% at tt, and at fast_hot the DC gain was back at 35 because the cascode diodes do not track the units there. The core still locked onto one scroll at fast_hot (99.96% line). So the fast_hot lock is not caused by the DC gain alone, and the cascode was not adopted. The row stays pending after this first attempt.
+
+## Integrator DC gain, attempt 2: every unit cascoded
+
+In a working copy we cascoded every unit of the integrator (the ic unit, the inverter and diode that make stb, both copies) and the vm replica, with the cascode gates at vm plus and minus 0.2 to 0.3 V from one bias current down a res_high_po tap chain. At tt the DC gain at st rose to 140 (integrator bench). But the input devices then sit near the edge of saturation, and the copies' incremental gc fell by 19% at 100 mV and by 57% at 250 mV from their trip (a DC sweep of one cascoded half unit with its output held at vm, tt, rail at 1.55 V). The plain half unit loses 5.6% and 14.8% there. core_a at tt read the weights as 0.67 and 0.66 (z), 0.63 (y) and 0.51 and 0.48 (x at +1 and -1 Vu), so the x weight, taken at one Vu from vm, suffered most. Not adopted. The plain unit at L = 1 um keeps its gc within 10.1% over +-250 mV, and within 6.4% with the rail at 1.65 V, but its gate capacitance is four times that of the L = 0.5 um unit, which the stb nodes and vs cannot carry.
+
+## Integrator DC gain, attempt 3: cascoded ic unit and a gm servo
+
+In the same copy only the ic unit was cascoded, with its PMOS 9% wider than the plain unit so that it trips where the replica does (trip offset -0.2, -2.5 and +1.4 mV at tt, ss at -20 C and ff at 85 C, from a DC sweep of one unit against a plain replica). The copies stayed plain. The rail loop was changed to servo gm: a plain quarter unit held one R1 drop (ten RS segments) off its trip sourced its current against one bias unit, and the error drove the pass device through a current mirror. The state MIMs were cut to 22.5 x 22.5 um for about 1.1 pF a node.
+
+At tt the integrator bench read gm 698 uS, DC gain 257, tau 1.66 ns and gc 381 uS. core_a read the weights as 0.81 and 0.74 (z), 0.76 and 0.70 (y) and 0.71 and 0.59 (x), so they still spread by far more than 3%. The rail loop had only 2.7 dB of loop gain at 1 kHz, because the quarter unit's output is a low-gain node, so the servo held gc only to about 16% of 2/R1. The chaos bench at tt read a line of 1.1%, a centroid of 50.6 MHz, ones fraction 0.445, 120 start-up crossings, 1.73 mW and 192 good bits. At fast_hot the core still locked onto one scroll (line 97.6%, ones fraction 0, no crossings). Not adopted. The lock at fast_hot outlived a DC gain of 257, so the leak is not its cause. The centroid at tt shows about 0.3 tau of loop lag with the smaller state capacitance.
+
+We take two causes forward. First, Is still follows the beta multiplier, and its current times R_B rises by a third from tt to fast_hot (bias_gm: 10.2 uA and 4.98 kOhm at tt, 15.2 uA and 4.42 kOhm at fast_hot), so Vu grows there even with gc servoed. A sign current set by a temperature-stable voltage over res_high_po is needed. Second, the servo needs a second gain stage that holds the quarter unit's output at vm, with Miller compensation.
+
+Device figures behind both attempts, from single-unit operating points with the output at the trip: the plain L = 0.5 um unit has gm/gds of 36 at tt, 40 at ss and -20 C and 25 at ff and 85 C, and the L = 1 um unit (twice the width) has 80, 85 and 63 with four times the gate capacitance (136 fF).
+
+## Rail loop in dropout at ss, -20 C, 1.71 V with passives low
+
+The first corner-crossings run (make crossings) found that the rail loop barely regulates at that crossing. The higher bias current with low passives raises the rail's set point, and the PMOS follower cannot take the pass gate below err plus its own gate-source voltage, so the pass device runs at its limit. vgm sits at 1.34 V (1.47 V when the operating point is started from the running state), err falls to 0.04 to 0.10 V, and the loop gain at 1 kHz is -3.7 dB, so rail_loop finds no unity crossing there. vm_start ends 62 to 67 mV outside its band at that corner. The rail_loop deck also finds a latched core state (x at vgm) for its operating point at that corner, because it does not hold the states. A pass gate driven from a stage that swings to ground is the fix, and it stays open with the core redesign.
+
+## Enable toggle at fast_hot
+
+After EN returns at 15 us, the core at fast_hot falls back onto the single scroll it holds before EN falls, so X makes one crossing each way and all 23 valid bits count as early (enable_toggle deck). At slow_cold the tenth crossings come 811 ns (up) and 736 ns (down) after EN rises, and the first valid bit at 1750 ns, so no early bit is strobed.
