@@ -113,18 +113,15 @@ def _binary(raw, position, names, points, path):
     if len(body) < needed:
         found = len(body) // (width * 8)
         raise WaveformError(f"{path}: truncated, header says {points} points, file holds {found}")
+    # ngspice ends a binary file with the last point, so any byte after it is refused
     rest = body[needed:]
-    if rest.strip() and not rest.startswith(b"Title:"):
+    if rest:
         raise WaveformError(f"{path}: {len(rest)} unexpected bytes after {points} points")
     return np.frombuffer(body[:needed], dtype="<f8").reshape(points, width).copy()
 
 
 def _ascii(raw, position, names, points, path):
-    text = raw[position:].decode("latin-1")
-    following = re.search(r"^Title:", text, flags=re.MULTILINE)
-    if following:
-        text = text[:following.start()]
-    tokens = text.split()
+    tokens = raw[position:].decode("latin-1").split()
     width = len(names) + 1
     if len(tokens) < points * width:
         found = len(tokens) // width

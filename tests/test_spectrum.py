@@ -30,7 +30,28 @@ def test_pure_tone_is_one_line(offset):
     assert centroid_mhz(time, x, START, STOP) == pytest.approx(frequency / 1e6, abs=BIN / 1e6)
 
 
+def test_half_bin_tone_loses_its_outer_bin():
+    # Hann lobe of a tone midway between bins 537 and 538: the peak and two bins either side
+    # hold all but the bin at 540 and the far tails
+    time = raw_time()
+    x = tone(time, 0.2, 537.5 * BIN)
+    assert line_pct(time, x, START, STOP) == pytest.approx(99.949, abs=0.01)
+
+
 # Two tones
+
+def test_equal_tones_four_bins_apart():
+    time = raw_time()
+    x = tone(time, 0.2, 537 * BIN) + tone(time, 0.2, 541 * BIN, 1.3)
+    assert line_pct(time, x, START, STOP) == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
+def test_unequal_tones_four_bins_apart(first, second):
+    time = raw_time()
+    x = tone(time, first, 537 * BIN) + tone(time, second, 541 * BIN, 1.3)
+    assert line_pct(time, x, START, STOP) == pytest.approx(80.0, abs=0.1)
+
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
 def test_two_tones(first, second):

@@ -119,6 +119,47 @@ def test_truncated(tmp_path, raw_writer, binary):
         read_raw(path)
 
 
+@pytest.mark.parametrize("binary", [True, False])
+def test_more_points_than_the_header_says(tmp_path, raw_writer, binary):
+    path = raw_writer(tmp_path / "a.raw", columns(), binary=binary, points=49)
+    message = "32 unexpected bytes after 49 points" if binary else "unexpected values after 49 points"
+    with pytest.raises(WaveformError, match=message):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("tail", [b"\n", b"\x00" * 8, b"Title: * second plot\n"])
+def test_trailing_bytes_binary(tmp_path, raw_writer, tail):
+    path = raw_writer(tmp_path / "a.raw", columns())
+    path.write_bytes(path.read_bytes() + tail)
+    with pytest.raises(WaveformError, match=f"{len(tail)} unexpected bytes after 50 points"):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("tail", [b"0.5\n", b"Title: * second plot\nValues:\n 0\t1.0\n"])
+def test_trailing_values_ascii(tmp_path, raw_writer, tail):
+    path = raw_writer(tmp_path / "a.raw", columns(), binary=False)
+    path.write_bytes(path.read_bytes() + tail)
+    with pytest.raises(WaveformError, match="unexpected values after 50 points"):
+        read_raw(path)
+
+
+def test_trailing_blank_lines_ascii(tmp_path, raw_writer):
+    path = raw_writer(tmp_path / "a.raw", columns(), binary=False)
+    path.write_bytes(path.read_bytes() + b"\n\n")
+    assert len(read_raw(path)) == 50
+
+
+@pytest.mark.parametrize("old, new", [(b"\n 4\t", b"\n 5\t"), (b"\n 0\t", b"\n 1\t"),
+                                      (b"\n 49\t", b"\n 48\t")])
+def test_index_out_of_sequence(tmp_path, raw_writer, old, new):
+    path = raw_writer(tmp_path / "a.raw", columns(), binary=False)
+    text = path.read_bytes()
+    assert text.count(old) == 1
+    path.write_bytes(text.replace(old, new))
+    with pytest.raises(WaveformError, match="point indices out of sequence"):
+        read_raw(path)
+
+
 def test_truncated_mid_point(tmp_path, raw_writer):
     path = raw_writer(tmp_path / "a.raw", columns())
     path.write_bytes(path.read_bytes()[:-12])
