@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -9,14 +10,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from driftchaos import MeasurementError
-from driftchaos import spectrum
+from driftchaos import crossings
 from driftchaos.waveform import WaveformError, read_raw, bench_raw
 
 STARTS = 8
-START = 1e-6
-STOP = 4e-6
-LINE_LIMIT = 10.0
-EXCURSION_LIMIT = 0.6
+START = 0.0
+SPAN = 2e-6
+TAIL = 1e-6
+MIN_CROSSINGS = 10
+
+# The running orbit peaks near 2.3 Vu (230 mV) from vm, so 0.5 V is far out
+EXCURSION_LIMIT = 0.5
+
+
+@dataclass
+class StartResult:
+    upward: int
+    downward: int
+    excursion: float
+
+    @property
+    def fewer(self):
+        return min(self.upward, self.downward)
+
+    def stuck(self, min_crossings=MIN_CROSSINGS, excursion_limit=EXCURSION_LIMIT):
+        return self.fewer < min_crossings or self.excursion > excursion_limit
 
 
 def arguments(argv):
@@ -24,15 +42,17 @@ def arguments(argv):
     parser.add_argument("--raw", type=Path,
                         help="raw file (default rail_starts.raw in $SIGNOFF_DIR)")
     parser.add_argument("--start", type=float, default=START,
-                        help="start of the window in s")
-    parser.add_argument("--stop", type=float, default=STOP,
-                        help="end of the spectrum window in s")
-    parser.add_argument("--step", type=float, default=1e-10,
-                        help="resampling step of the spectrum in s")
-    parser.add_argument("--line-limit", type=float, default=LINE_LIMIT,
-                        help="line share in percent above which a start is stuck")
+                        help="time at which the states are released, in s")
+    parser.add_argument("--span", type=float, default=SPAN,
+                        help="time after the start in which a start is judged, in s")
+    parser.add_argument("--tail", type=float, default=TAIL,
+                        help="last part of the span in which the excursion is judged, in s")
+    parser.add_argument("--hysteresis", type=float, default=crossings.HYSTERESIS,
+                        help="crossing band either side of vm in V")
+    parser.add_argument("--min-crossings", type=int, default=MIN_CROSSINGS,
+                        help="crossings each way below which a start is stuck")
     parser.add_argument("--excursion-limit", type=float, default=EXCURSION_LIMIT,
-                        help="excursion of X from vm in V above which a start is stuck")
+                        help="largest |X - vm| in the tail above which a start is stuck, in V")
     return parser.parse_args(argv)
 
 
@@ -42,29 +62,33 @@ def label(index):
                     for state, shift in (("z", 2), ("y", 1), ("x", 0)))
 
 
-def excursion(time, x, start):
-    after = time >= start
-    if np.count_nonzero(after) < 2:
-        raise MeasurementError(f"no data after {start:.6g} s")
-    return float(np.max(np.abs(x[after])))
+def judge_start(time, x, start=START, span=SPAN, tail=TAIL, hysteresis=crossings.HYSTERESIS):
+    """Crossings of X minus vm each way in [start, start + span], and its largest magnitude
+    in the last tail of that span."""
+    time = np.asarray(time, dtype=float)
+    x = np.asarray(x, dtype=float)
+    stop = start + span
+    if not 0 < tail <= span:
+        raise MeasurementError(f"tail {tail:.6g} s is not within the span {span:.6g} s")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"window [{start:.6g}, {stop:.6g}] is not covered by the data "
+                               f"[{time[0]:.6g}, {time[-1]:.6g}]")
+
+    inside = (time >= start) & (time <= stop)
+    upward, downward = crossings.count_crossings(x[inside], hysteresis)
+    late = (time >= stop - tail) & (time <= stop)
+    if np.count_nonzero(late) < 2:
+        raise MeasurementError(f"fewer than 2 points in [{stop - tail:.6g}, {stop:.6g}]")
+    return StartResult(upward, downward, float(np.max(np.abs(x[late]))))
 
 
-def start_figures(time, x, options):
-    return (spectrum.line_pct(time, x, options.start, options.stop, options.step),
-            excursion(time, x, options.start))
-
-
-def summarise(results, line_limit, excursion_limit):
-    """Worst line share, worst excursion and stuck count over (line_pct, excursion_v) pairs."""
+def summarise(results, min_crossings=MIN_CROSSINGS, excursion_limit=EXCURSION_LIMIT):
     if len(results) != STARTS:
         raise MeasurementError(f"{len(results)} starts measured, expected {STARTS}")
-    lines = [line for line, _ in results]
-    excursions = [swing for _, swing in results]
-    stuck = sum(1 for line, swing in results if line > line_limit or swing > excursion_limit)
     return {
-        "worst_line_pct": max(lines),
-        "worst_excursion_mv": 1e3 * max(excursions),
-        "stuck_starts": stuck,
+        "fewest_crossings": min(result.fewer for result in results),
+        "worst_excursion_mv": 1e3 * max(result.excursion for result in results),
+        "stuck_starts": sum(1 for result in results if result.stuck(min_crossings, excursion_limit)),
     }
 
 
@@ -73,7 +97,8 @@ def measure(wave, options):
     for index in range(STARTS):
         copy = index + 1
         x = wave.vector(f"x{copy}") - wave.vector(f"vm{copy}")
-        results.append(start_figures(wave.time, x, options))
+        results.append(judge_start(wave.time, x, options.start, options.span, options.tail,
+                                   options.hysteresis))
     return results
 
 
@@ -82,13 +107,15 @@ def main(argv=None):
     try:
         wave = read_raw(bench_raw(options.raw, "rail_starts.raw"))
         results = measure(wave, options)
-        figures = summarise(results, options.line_limit, options.excursion_limit)
+        figures = summarise(results, options.min_crossings, options.excursion_limit)
     except (WaveformError, MeasurementError, OSError) as error:
         print(f"rail_starts_post: error: {error}", file=sys.stderr)
         return 1
 
-    for index, (line, swing) in enumerate(results):
-        print(f"start {index + 1} ({label(index)}): line {line:.3g} %, excursion {1e3 * swing:.4g} mV")
+    for index, result in enumerate(results):
+        verdict = "stuck" if result.stuck(options.min_crossings, options.excursion_limit) else "runs"
+        print(f"start {index + 1} ({label(index)}): {result.upward} up, {result.downward} down, "
+              f"late excursion {1e3 * result.excursion:.4g} mV, {verdict}")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
