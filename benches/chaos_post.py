@@ -32,6 +32,8 @@ def arguments(argv):
                         help="crossing band either side of vm in V")
     parser.add_argument("--span", type=float, default=crossings.SPAN,
                         help="crossing window after vdd comes up, in s")
+    parser.add_argument("--min-crossings", type=int, default=bits.MIN_CROSSINGS,
+                        help="crossings each way in the window below which no bit counts")
     parser.add_argument("--logic-current", type=float, default=power.LOGIC_CURRENT,
                         help="logic current budget in A")
     parser.add_argument("--plot", type=Path, help="folder for the attractor and spectrum plots")
@@ -46,6 +48,7 @@ def measure(wave, options):
     pairing = bits.pair_bits(time, x, vector["clk"], vector["bit"], vector["bit_valid"],
                              vector["vdd"], options.start, options.stop, options.read_delay,
                              options.edges)
+    running = crossings.crossing_counts(time, x, options.start, options.stop, options.hysteresis)
     supply = power.power_mw(time, vector["vdd"], vector["idd"], options.start, options.stop)
     logic = power.logic_estimate_mw(bits.mean_over(time, vector["vdd"], options.start, options.stop),
                                     options.logic_current)
@@ -58,8 +61,9 @@ def measure(wave, options):
         "power_mw": supply + logic,
         "power_supply_mw": supply,
         "power_logic_estimate_mw": logic,
-        "bits_ok": pairing.bits_ok,
+        "bits_ok": bits.working_bits(pairing, running, options.min_crossings),
         "valid_bits": pairing.valid_bits,
+        "window_crossings": running.fewer,
     }
 
 

@@ -10,6 +10,7 @@ WINDOW_START = 3.0e-6
 WINDOW_STOP = 23.0e-6
 EXPECTED_EDGES = 200
 READ_DELAY = 25e-9
+MIN_CROSSINGS = 10
 
 
 def crossings(time, v, threshold, rising=True):
@@ -102,6 +103,15 @@ def pair_bits(time, x, clk, bit, bit_valid, vdd, start=WINDOW_START, stop=WINDOW
         valid=np.interp(reads, time, bit_valid) > threshold,
         sign=np.interp(edges, time, x) > 0,
     )
+
+
+def working_bits(pairing, counts, min_crossings=MIN_CROSSINGS):
+    """bits_ok of a core that keeps crossing vm in the window, and 0 for one that does not.
+
+    A core parked on one side of vm, or stopped, gives BIT equal to the sign of X at every
+    edge and carries no entropy, so its bits do not count.
+    """
+    return pairing.bits_ok if counts.fewer >= min_crossings else 0
 
 
 def bits_ok(time, x, clk, bit, bit_valid, vdd, **window):

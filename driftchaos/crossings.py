@@ -45,16 +45,23 @@ def supply_up_time(time, vdd, level):
     return float(time[i - 1] + fraction * (time[i] - time[i - 1]))
 
 
-def startup_crossing_counts(time, x, vdd, vdd_min=VDD_MIN, hysteresis=HYSTERESIS, span=SPAN):
+def crossing_counts(time, x, start, stop, hysteresis=HYSTERESIS):
+    """Upward and downward crossings of x in [start, stop]."""
     time = np.asarray(time, dtype=float)
-    start = supply_up_time(time, vdd, vdd_min - 1e-3)
-    stop = start + span
+    if time[0] > start:
+        raise MeasurementError(f"data start at {time[0]:.6g}, after the crossing window starts "
+                               f"at {start:.6g}")
     if time[-1] < stop:
         raise MeasurementError(f"data end at {time[-1]:.6g}, before the crossing window ends "
                                f"at {stop:.6g}")
     inside = (time >= start) & (time <= stop)
     upward, downward = count_crossings(np.asarray(x)[inside], hysteresis)
     return CrossingCounts(start, upward, downward)
+
+
+def startup_crossing_counts(time, x, vdd, vdd_min=VDD_MIN, hysteresis=HYSTERESIS, span=SPAN):
+    start = supply_up_time(time, vdd, vdd_min - 1e-3)
+    return crossing_counts(time, x, start, start + span, hysteresis)
 
 
 def startup_crossings(time, x, vdd, vdd_min=VDD_MIN, hysteresis=HYSTERESIS, span=SPAN):

@@ -62,28 +62,37 @@ def clock(time, vdd, period=1e-7, edge=0.5e-9):
     return vdd * (rise - fall)
 
 
-CHAOS_TONES = ((0.2, 10.05e6, 0.7), (0.1, 30.3e6, 0.2))
+CHAOS_TONES = ((0.2, 10.05e6, 0.7), (0.05, 30.3e6, 0.2))
+PARKED_TONES = ((0.05, 10.05e6, 0.7),)
+PARKED_OFFSET = 0.1
 STARTUP_TONE = (0.2, 5.25e6, 0.1)
 
 
-def chaos_signals():
-    """Bench vectors with known figures, the answers returned beside them."""
+def chaos_signals(supply=1.8, parked=False):
+    """Bench vectors with known figures, the answers returned beside them.
+
+    A parked core sits 100 mV above vm in the window with a small tone on top, as a core
+    locked onto one scroll does, so it never crosses vm there.
+    """
     step = 1e-10
     period = 1e-7
     time = step * np.arange(233001)
-    vdd = np.minimum(time / 1e-6, 1.0) * 1.8
-    vm = np.full_like(time, 0.9)
+    vdd = np.minimum(time / 1e-6, 1.0) * supply
+    vm = np.full_like(time, supply / 2)
+    tones, offset = (PARKED_TONES, PARKED_OFFSET) if parked else (CHAOS_TONES, 0.0)
 
-    # Startup tone before the window, two tones inside it
-    start = (1.709 / 1.8) * 1e-6
+    def window_signal(t):
+        return offset + sum(a * np.sin(2 * np.pi * f * t + p) for a, f, p in tones)
+
+    # Startup tone before the window, the window's tones inside it
+    start = (1.709 / supply) * 1e-6
     amplitude, frequency, phase = STARTUP_TONE
     startup = amplitude * np.sin(2 * np.pi * frequency * (time - start) + phase)
-    tones = sum(a * np.sin(2 * np.pi * f * time + p) for a, f, p in CHAOS_TONES)
-    x = vm + np.where(time < 3e-6, startup, tones)
+    x = vm + np.where(time < 3e-6, startup, window_signal(time))
 
     clk = clock(time, vdd, period)
     edges = period * np.arange(1, int(23.3e-6 / period) + 1) + 0.25e-9
-    decided = sum(a * np.sin(2 * np.pi * f * edges + p) for a, f, p in CHAOS_TONES)
+    decided = window_signal(edges)
     assert np.min(np.abs(decided[(edges > 3e-6) & (edges < 23e-6)])) > 1e-3
     decision = decided > 0
 
@@ -97,8 +106,8 @@ def chaos_signals():
     changes = edges - 0.25e-9 + period / 2 + 2e-9
     latest = np.searchsorted(changes, time, side="right") - 1
     seen = latest >= 0
-    bit_wave = np.where(seen, bit[np.maximum(latest, 0)], False) * 1.8
-    valid_wave = np.where(seen, valid[np.maximum(latest, 0)], False) * 1.8
+    bit_wave = np.where(seen, bit[np.maximum(latest, 0)], False) * supply
+    valid_wave = np.where(seen, valid[np.maximum(latest, 0)], False) * supply
 
     idd = 0.8e-3 + 0.1e-3 * np.sin(2 * np.pi * 10e6 * time)
     columns = {
@@ -106,18 +115,26 @@ def chaos_signals():
         "bit_valid": valid_wave, "vdd": vdd, "i(idd)": idd,
     }
 
-    powers = [a * a / 2 for a, _, _ in CHAOS_TONES]
+    # Sign changes of the window's signal on a grid ten times finer than the data
+    dense = window_signal(np.linspace(3e-6, 23e-6, 2_000_001))
+    sides = dense > 0
+    flips = np.flatnonzero(sides[1:] != sides[:-1])
+    upward = np.count_nonzero(sides[flips + 1])
+    window_crossings = min(upward, flips.size - upward)
+
+    powers = [a * a / 2 for a, _, _ in tones]
     inside = bit[window] & valid[window]
     answers = {
         "line_pct": 100 * max(powers) / sum(powers),
-        "centroid_mhz": sum(p * f for p, (_, f, _) in zip(powers, CHAOS_TONES)) / sum(powers) / 1e6,
+        "centroid_mhz": sum(p * f for p, (_, f, _) in zip(powers, tones)) / sum(powers) / 1e6,
         "ones_fraction": np.count_nonzero(inside) / np.count_nonzero(valid[window]),
         "startup_crossings": 10,
-        "power_mw": 1.44 + 0.09,
-        "power_supply_mw": 1.44,
-        "power_logic_estimate_mw": 0.09,
-        "bits_ok": 185,
+        "power_mw": supply * 0.8 + supply * 0.05,
+        "power_supply_mw": supply * 0.8,
+        "power_logic_estimate_mw": supply * 0.05,
+        "bits_ok": 0 if parked else 185,
         "valid_bits": 190,
+        "window_crossings": window_crossings,
     }
     return columns, answers
 

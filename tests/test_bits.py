@@ -111,11 +111,12 @@ def test_biased_stream():
 
 
 def test_threshold_follows_vdd():
+    # At 0.8 V a threshold fixed at 0.9 V would see no clock edge and no high bit
     decisions = random_decisions(9, ones=0.3)
-    vdd = np.full_like(TIME, 1.2)
+    vdd = np.full_like(TIME, 0.8)
     clk = clock(TIME, vdd)
-    bit = logic_wave(decisions) / 1.8 * 1.2
-    valid = logic_wave(np.ones(EDGES.size, bool)) / 1.8 * 1.2
+    bit = logic_wave(decisions) / 1.8 * 0.8
+    valid = logic_wave(np.ones(EDGES.size, bool)) / 1.8 * 0.8
     pairing = pair_bits(TIME, x_for(decisions), clk, bit, valid, vdd)
     assert pairing.bits_ok == 200
     assert pairing.ones_fraction == pytest.approx(decisions[WINDOW].mean(), abs=1e-12)

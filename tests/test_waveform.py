@@ -1,7 +1,5 @@
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +8,6 @@ import pytest
 from driftchaos.waveform import WaveformError, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
-POST = Path(__file__).resolve().parent.parent / "benches" / "chaos_post.py"
-
-sys.path.insert(0, str(POST.parent))
-import chaos_post  # noqa: E402
 
 
 def columns(count=50):
@@ -181,79 +175,3 @@ def test_nan(tmp_path, raw_writer, binary):
     written["vm"][7] = np.nan
     with pytest.raises(WaveformError, match="vm is not finite at point 7"):
         read_raw(raw_writer(tmp_path / "a.raw", written, binary=binary))
-
-
-# The chaos post step end to end
-
-def run_post(arguments, capsys):
-    code = chaos_post.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines())
-    return {name: float(value) for name, value in pairs}
-
-
-def test_post_known_answer(chaos_raw):
-    path, _, answers = chaos_raw
-    environment = dict(os.environ, SIGNOFF_DIR=str(path.parent))
-    result = subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert list(found) == list(answers)
-
-    assert found["line_pct"] == pytest.approx(answers["line_pct"], abs=0.5)
-    assert found["centroid_mhz"] == pytest.approx(answers["centroid_mhz"], rel=0.005)
-    assert found["ones_fraction"] == pytest.approx(answers["ones_fraction"], abs=1e-6)
-    for name in ("power_mw", "power_supply_mw", "power_logic_estimate_mw"):
-        assert found[name] == pytest.approx(answers[name], rel=1e-3)
-    for name in ("startup_crossings", "bits_ok", "valid_bits"):
-        assert found[name] == answers[name]
-
-
-def test_post_plots(chaos_raw, tmp_path, capsys):
-    path, _, _ = chaos_raw
-    code, out, err = run_post(["--raw", path, "--plot", tmp_path / "plots"], capsys)
-    assert code == 0, err
-    for name in ("chaos_attractor.png", "chaos_spectrum.png"):
-        assert (tmp_path / "plots" / name).stat().st_size > 1000
-
-
-def test_post_missing_file(tmp_path, capsys):
-    code, out, err = run_post(["--raw", tmp_path / "chaos.raw"], capsys)
-    assert code != 0 and out == "" and "cannot read" in err
-
-
-def test_post_no_folder(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    code, out, err = run_post([], capsys)
-    assert code != 0 and out == "" and "SIGNOFF_DIR" in err
-
-
-def test_post_missing_vector(chaos_raw, tmp_path, raw_writer, capsys):
-    _, written, _ = chaos_raw
-    written = {name: values for name, values in written.items() if name != "bit_valid"}
-    path = raw_writer(tmp_path / "chaos.raw", written)
-    code, out, err = run_post(["--raw", path], capsys)
-    assert code != 0 and out == "" and "no vector 'bit_valid'" in err
-
-
-def test_post_truncated(chaos_raw, tmp_path, capsys):
-    path, _, _ = chaos_raw
-    short = tmp_path / "chaos.raw"
-    short.write_bytes(path.read_bytes()[:-64 * 1000])
-    code, out, err = run_post(["--raw", short], capsys)
-    assert code != 0 and out == "" and "truncated" in err
-
-
-def test_post_wrong_edge_count(chaos_raw, tmp_path, raw_writer, capsys):
-    from conftest import clock
-
-    _, written, _ = chaos_raw
-    written = dict(written, **{"v(clk)": clock(written["time"], written["vdd"], 1.01e-7)})
-    path = raw_writer(tmp_path / "chaos.raw", written)
-    code, out, err = run_post(["--raw", path], capsys)
-    assert code != 0 and out == "" and "expected 200" in err
