@@ -9,7 +9,12 @@ LEAVES := bias_cgm vm_replica chaos_core sa_comp
 CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(LEAVES)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all sch check-sch netlist test signoff clean chaos-typical
+VENV := $(BUILD)/venv
+VENV_BASE ?= /usr/bin/python3
+CHAOS_RAW := $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw
+PLOTS := $(BUILD)/plots
+
+.PHONY: all sch check-sch netlist test signoff clean venv chaos-typical plots
 
 all: check-sch netlist rtl
 
@@ -40,10 +45,38 @@ test: all
 signoff: all
 	signoff run signoff/driftchaos.toml
 
-# Main job: chaos bench at typical, with attractor and spectrum plots
-chaos-typical: all
-	signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0
-	$(PYTHON) benches/chaos_post.py --raw $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw --plot doc/plots
+# Python packages of requirements.txt, in the same venv that .ci/run makes
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	@echo "Installing the Python packages of requirements.txt into $(VENV)"
+	$(VENV_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Main job: chaos bench at typical, with attractor and spectrum plots in build/plots.
+# A missed row still gives figures and plots, and then fails the target.
+chaos-typical:
+	@echo "chaos-typical: builds the netlists and the logic, installs the Python packages into $(VENV)"
+	@echo "on first use (about a minute), then simulates the whole circuit at tt for 23.3 us."
+	@echo "That is one ngspice run of about 3 minutes of CPU on one thread, silent until it ends."
+	@$(MAKE) --no-print-directory all venv
+	@echo "Running the chaos bench at tt, started $$(date +%H:%M:%S)"
+	@status=0; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0 || status=$$?; \
+	[ -f $(CHAOS_RAW) ] || { echo "no raw file at $(CHAOS_RAW)"; exit 1; }; \
+	echo "Figures of $(CHAOS_RAW):"; \
+	$(VENV)/bin/python benches/chaos_post.py --raw $(CHAOS_RAW) --plot $(PLOTS) || exit 1; \
+	echo "Plots: $(PLOTS)/chaos_attractor.png and $(PLOTS)/chaos_spectrum.png"; \
+	if [ -n "$(PUBLISH)" ]; then \
+	  cp $(PLOTS)/chaos_attractor.png $(PLOTS)/chaos_spectrum.png $(PUBLISH)/ && \
+	  echo "Copied to $(PUBLISH)/ for the README"; \
+	fi; \
+	exit $$status
+
+# The committed plots in doc/plots, refreshed from the same run
+plots: PUBLISH := doc/plots
+plots: chaos-typical
 
 clean:
 	rm -rf $(BUILD)

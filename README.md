@@ -85,17 +85,45 @@ The whole circuit has 119 MOSFETs. Its attractor and spectrum at tt, from `make 
 
 ## Setting up and running
 
-The project needs the tools of the machine image: ngspice 45, xschem, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, matplotlib and pytest comes from requirements.txt.
+The project needs the tools of the machine image: ngspice 45, xschem, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python packages (numpy, scipy, matplotlib and pytest) are listed in requirements.txt. Make installs them into a venv of the project's own, build/venv, the first time a target needs them, just as the CI entry does, and reuses it after that. `make venv` makes it alone.
 
-Run the main job, the whole circuit at typical with its attractor and spectrum plots in doc/plots:
+### The main job
 
     make chaos-typical
 
-Run the tests, which build everything from source, run the Python and logic tests, then `signoff run` on each configuration in signoff/, and print signoff/pending:
+This builds the netlists and the logic, then simulates the whole circuit (the chaos bench) for 23.3 us at tt. That is one ngspice run of about 3 minutes of CPU on one thread, and it prints nothing until it ends. It then prints the figures of the run and writes the attractor and spectrum plots to build/plots. A figure that misses its row is still printed and plotted, and the target then fails. `make plots` does the same run and also copies the two plots into doc/plots, where this README shows them.
 
-    make test
+### One bench at one corner
 
-The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending.
+While we work on a block, we run its bench alone at one corner:
+
+    signoff sim signoff/driftchaos.toml vm_start --corner tt
+
+Any name of a `[[bench]]` entry in signoff/driftchaos.toml can take the place of vm_start. The command prints every figure of the bench and the rows that they meet or miss, and leaves the deck, the log and the raw file in build/signoff/driftchaos.sim.vm_start/. Post steps run as `python3` from PATH and need numpy, so put the venv first (`PATH=$PWD/build/venv/bin:$PATH`) where the system Python lacks it. Mismatch rows run at tt with fixed seeds, and `--samples 0` leaves them out.
+
+### Corners
+
+Every row holds at all three corners of the specification, unless the row names fewer (power and function_typical are judged at tt only).
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | nominal |
+| slow_cold | ss | 1.71 V | -20 C | high |
+| fast_hot | ff | 1.89 V | 85 C | low |
+
+### Terms
+
+- **Vu** is the unit of X. The normalised equation has its equilibria at X = +1 and -1, which lie Vu = Is/gc (about 100 mV) above and below vm in the circuit.
+- A **scroll** is one lobe of the attractor, where X circles one equilibrium before it jumps to the other. A core that keeps to one scroll never crosses vm, so every bit it gives is the same.
+- The **line share** is the largest line of the Hann-windowed spectrum of X minus vm over the 20 us window (the peak bin and two bins either side), as a share of all its AC power. A periodic orbit reads close to 100%, while chaos reads a few percent.
+- The **centroid** is the power-weighted mean frequency of the same spectrum.
+
+### Tests
+
+    make venv
+    make test PYTHON=build/venv/bin/python
+
+This builds everything from source, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. The Python tests alone take about 10 seconds (`build/venv/bin/python -m pytest -q tests`). The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
