@@ -6,7 +6,8 @@ PYTHON ?= python3
 BUILD := build
 SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp
-CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(LEAVES)))
+DRAWN := bias_cgm sa_comp
+CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(filter-out $(DRAWN),$(LEAVES))))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all sch check-sch netlist test signoff clean chaos-typical
@@ -15,7 +16,7 @@ all: check-sch netlist rtl
 
 include mk/rtl.mk
 
-# Schematics are generated from the cell files and committed
+# Cells not yet drawn in xschem are generated from their cell files and committed
 sch:
 	$(PYTHON) tools/schgen.py $(CELL_FILES)
 

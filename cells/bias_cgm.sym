@@ -19,12 +19,12 @@ T {vdd} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 L 7 -100 20 -80 20 {}
 T {vss} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=en dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in}
 L 7 -100 40 -80 40 {}
 T {en} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=nbias dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=nbias dir=out}
 L 7 100 0 80 0 {}
 T {nbias} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=pbias dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=pbias dir=out}
 L 7 100 20 80 20 {}
 T {pbias} 75 14 0 1 0.2 0.2 {}

@@ -19,18 +19,18 @@ T {vdd} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 L 7 -100 20 -80 20 {}
 T {vss} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=clk dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=clk dir=in}
 L 7 -100 40 -80 40 {}
 T {clk} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=inp dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=inp dir=in}
 L 7 -100 60 -80 60 {}
 T {inp} -75 54 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=inn dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=inn dir=in}
 L 7 100 0 80 0 {}
 T {inn} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=q dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=q dir=out}
 L 7 100 20 80 20 {}
 T {q} 75 14 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=qb dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=qb dir=out}
 L 7 100 40 80 40 {}
 T {qb} 75 34 0 1 0.2 0.2 {}
