@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} -340 -80 0 1 {name=l11 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} -340 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 N -340 -30 -340 -80 {lab=pref}
 N -340 30 -340 460 {lab=vss}
-T {pulls pref down until
-na turns the amplifier on} -320 60 0 0 0.2 0.2 {layer=8}
+T {pulls pref down until na turns the amplifier on,
+L 1 trades a 3x overshoot against a 90 ns start} -320 60 0 0 0.2 0.2 {layer=8}
 
 T {Bipolar core} -60 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=mp_a L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -144,7 +144,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 180 0 0 {name=mn_tail L=1 W=2 nf=1 mult=
 C {devices/lab_pin.sym} 1180 180 0 0 {name=l39 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 1220 210 1220 460 {lab=vss}
-T {nref unit} 1260 230 0 0 0.2 0.2 {layer=8}
+T {nref unit, about 10 uA} 1260 230 0 0 0.2 0.2 {layer=8}
 N 1320 -160 1420 -160 {lab=pref}
 N 1420 -160 1560 -160 {lab=pref}
 N 1560 -160 1600 -160 {lab=pref}
