@@ -67,3 +67,26 @@ The first corner-crossings run (make crossings) found that the rail loop barely 
 ## Enable toggle at fast_hot
 
 After EN returns at 15 us, the core at fast_hot falls back onto the single scroll it holds before EN falls, so X makes one crossing each way and all 23 valid bits count as early (enable_toggle deck). At slow_cold the tenth crossings come 811 ns (up) and 736 ns (down) after EN rises, and the first valid bit at 1750 ns, so no early bit is strobed.
+
+## Core to budget, attempt 4: gm servo, bandgap sign current, linear copies
+
+We carried attempt 3 further in a working copy and simulated each step with the block benches and the chaos bench at the three corners (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`, schematic netlists). Five findings stand and go into the next core.
+
+- Copy linearity. A plain L = 0.5 um unit with its PMOS 3.5 times as wide as its NMOS, on a rail near 1.45 V, keeps its incremental gm within 2.4%, 4.8% and 4.9% over +-100, +-200 and +-250 mV (DC sweep of one half unit with its output held at its trip, tt). With the ratio of 2.5 used today it loses 15% at 100 mV, and its gm rises with the input, which biases the scrolls. The half unit became W = 1.2/4.2 um, the full unit W = 2.4/8.4 um.
+- Unit widths. A full unit drawn as one finger trips about 5 mV away from a half unit, because the kit's threshold depends on the finger width. With every full unit drawn as two fingers of the half unit's width, the copies' offsets fell from 5.0 and 6.3 mV to -1.0 and 0.0 mV (integrator bench, tt).
+- gm servo. A copy-sized half unit driven one R1 drop (six RS segments) below its trip sources its current against two bias units, and a quarter unit that trips at vm amplifies the error, with a Miller capacitor and a 10 kOhm res_high_po in series to move its zero into the left half-plane. The servo needs a replica of its own. When its reference chain hung from vm, a current injected into vm moved the servo's input too, and the loop raised vm's impedance until vm moved by 0.16 to 0.22 V per volt of state. gc then held at 1/R1 within 5% at tt (277 to 298 uS against 273 uS) and the loop's phase margin was 66 to 85 degrees at the three corners. Its DC loop gain is only 21 to 35 dB, which leaves gc up to 9% off at fast_hot.
+- Sign current. Tail and sinks from the bandgap reference (vu_ref) gave Is of 29.1, 32.5 and 36.5 uA at slow_cold, tt and fast_hot, which follows gc. The reference's NMOS unit carries 4% more than its PMOS unit, so the sinks must be 4% narrow, and Delta was still 0.953 to 0.966 (sign_vi bench). The twin error through the transition is 17 to 76%, as in CR-7, and is still open.
+- Loop lag. One RS segment in series with the z state MIM is a zero that cancels the pole at vs. It moved the centroid at tt from 50.0 MHz to 31.2 MHz with the cascoded ic.
+
+What failed is the integrating unit. With the ic cascoded (cascode gates 0.3 V either side of a replica, from the bandgap current) the DC gain was 215 at tt and 467 at slow_cold but only 42 at fast_hot, where both input devices sit in triode (vds 0.30 V against vdsat 0.33 V for the NMOS, 0.30 V against 0.42 V for the PMOS, rail at 1.51 V). The cascoded unit's gm also moved by 43 to 60% over +-240 mV, and the chaos then kept to one scroll, in a direction that flipped with small changes (ones fraction 0.975 or 0.045 at tt). With a plain ic the core was linear but leaked (DC gain 34 at tt, 24 at fast_hot).
+
+| ic unit | Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | power_mw |
+|---|---|---|---|---|---|---|
+| plain, no lead | tt | 2.0 | 45.5 | 0.63 | 104 | 1.73 |
+| plain, no lead | slow_cold | 4.6 | 34.6 | 0.545 | 68 | 1.25 |
+| plain, no lead | fast_hot | 7.1 | 115.2 | 0.90 | 104 | 2.64 |
+| cascoded (0.4 V), lead | tt | 7.4 | 25.9 | 0.645 | 45 | 1.70 |
+| cascoded (0.4 V), lead | slow_cold | 5.4 | 28.1 | 0.31 | 31 | 1.22 |
+| cascoded (0.4 V), lead | fast_hot | 12.6 | 95.4 | 0.965 | 46 | 2.60 |
+
+Neither was adopted, because the first circuit still meets every row at tt and slow_cold. At fast_hot every variant spends its time on one scroll at the scroll frequency (0.15/tau, about 100 MHz with tau of 1.16 to 1.49 ns). The x weight there is 12 to 17% below z's (core_a: z 0.76, y 0.75, x 0.63 to 0.65), vm carries 18.5% of the signal current, and the supply power rises to 2.6 mW. The next attempt needs an integrating unit whose gain does not come from headroom that fast_hot lacks (a conductance cancellation at st, or longer units on y and x only), and the cause of the weak x weight found before the corners are run again.
