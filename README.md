@@ -20,7 +20,7 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
 
 ## How it works
 
-Every integrator is an LVT inverter (the unit) on the regulated rail vgm, charging a grounded MIM capacitor. The units are inverting, so the states alternate in sign along the chain, and the copies that feed the summing node vs are taken from the state or from its inverse (stb, made by a half-size inverter into a diode of equal size) so that the loop realises the jerk equation. Every current that enters vs has an equal and opposite twin that enters vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier. RS is two segments of the same res_high_po as the bias resistor R_B, so a = gc RS is set by a ratio of two resistors. This complementary current return is the technique that sets the design apart.
+Every integrator is an LVT inverter (the unit) on the regulated rail vgm, charging a grounded MIM capacitor. The units are inverting, so the states alternate in sign along the chain, and the copies that feed the summing node vs are taken from the state or from its inverse (stb, made by a half-size inverter into a diode of equal size) so that the loop realises the jerk equation. Every current that enters vs has an equal and opposite twin that enters vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier. RS is three segments of the same res_high_po as the bias resistor R_B, which has eight, so a = gc RS is set by a ratio of two resistors. This complementary current return is the technique that sets the design apart.
 
 | State | Integrator input | Copy into vs | Twin into vm |
 |---|---|---|---|
@@ -30,6 +30,8 @@ Every integrator is an LVT inverter (the unit) on the regulated rail vgm, chargi
 | sign | x | -Is sgn x | +Is sgn x |
 
 With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the jerk equation with tau = C/gm, a = gc RS and Vu = Is/gc. The comparator compares x with vm.
+
+vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_high_po segments, whose unit current times one RS segment holds within 1.2% of its tt value at the three corners (`signoff sim signoff/driftchaos.toml vu_ref`, schematic) and at six more corners and crossings run with the same deck outside signoff. It is built and characterised on its own, and it is meant to set the sign current, so that Vu holds while gc follows 1/R. The core does not use it yet, because the core that goes with it is still being worked out (design notes, core attempt 4).
 
 ## Pins
 
@@ -45,22 +47,24 @@ With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the
 
 ## Results
 
-Figures from one full `signoff run signoff/driftchaos.toml` on the committed circuits, made before this table was written. They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met.
+Figures from one full `signoff run signoff/driftchaos.toml` of this tree, run on 2026-12-24 before this table was written (`make test` runs the same). They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met, and the verdict of that run was SIGNOFF OPEN once every miss was listed there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | spectral_line (%) | at most 10 | 3.5 | 2.2 | 99.96 | pending |
 | centroid (MHz) | 15 to 45 | 18.3 | 15.7 | 46.1 | pending |
 | ones_fraction | 0.38 to 0.62 | 0.39 | 0.50 | 0.00 | pending |
-| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.02 to 0.875 | | | pending |
+| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.02 to 0.875 (5 of 16 in band) | | | pending |
 | startup_crossings | at least 10 | 23 | 22 | 0 | pending |
 | power (mW), tt only | at most 2 | 1.117 (1.027 supply, 0.09 logic estimate) | | | met |
 | function_typical, tt only | at least 190 of 200 | 196 | | | met |
-| function | at least 190 of 200 | 196 | 196 | 200 | met |
+| function | at least 190 of 200 | 196 | 196 | 0 | pending |
 | bias_startup (ns) | at most 500 | 47 | 58 | 40 | met |
-| vm_startup (ns) | at most 500 | 3900 | 3900 | 3900 | pending |
+| vm_startup (ns) | at most 500 | 129 | 2897 | 117 | pending |
 | rail_stability (deg) | at least 60 | 82 | 84 | 79 | met |
 | lag1_autocorrelation, model_agreement, logic and flow rows | | | | | not built |
+
+function reads 0 at fast_hot because a bit counts only while X keeps crossing vm (at least 10 times each way in the window), and there X stays on one scroll. The first count, which ignored that, read 200.
 
 The project's own block rows, from the same run:
 
@@ -73,12 +77,19 @@ The project's own block rows, from the same run:
 | sign_transition (mV) | at most 5 | 0.32 | 0.33 | 1.22 | met |
 | sign_asymmetry | 0.98 to 1.02 | 0.994 | 0.975 | 1.002 | pending |
 | sign_trip (mV) | -4 to 4 | -0.51 | -0.56 | -0.46 | met |
-| comparator_kick (mV) | at most 2 | 0.12 | 0.18 | 0.05 | met |
+| comparator_kick (mV), with the real node load | at most 2 | 0.058 | 0.082 | 0.025 | met |
 | comparator_resolution | 1 mV both signs | 1 | 1 | 1 | met |
 | comparator_delay (ns) | at most 20 | 2.26 | 3.17 | 1.76 | met |
-| rail_start_lock (starts) | 0 of 8 | 8 | 8 | 8 | pending |
+| vm_ripple (mV peak to peak) | at most 5 | 21.4 | 142.9 | 14.9 | pending |
+| rail_start_lock (starts) | 0 of 8 | 0 | 8 | 8 | pending |
+| enable_toggle (early valid bits) | 0 | | 0 | 23 | pending |
+| vu_ref_ir (mV) | 6.444 to 6.842 | 6.643 | 6.686 | 6.582 | met |
+| vu_ref_ir_n (mV) | 6.722 to 7.137 | 6.929 | 6.905 | 6.909 | met |
+| vu_ref_supply (uA) | at most 60 | 44.9 | 40.4 | 49.6 | met |
+| vu_ref_startup (ns) | at most 200 | 86 | 90 | 93 | met |
+| vu_ref_stability (deg) | at least 60 | 75.7 | 72.5 | 79.7 | met |
 
-The whole circuit has 119 MOSFETs. Its attractor and spectrum at tt, from `make chaos-typical` on the same netlists, are in doc/plots.
+The whole circuit has 119 MOSFETs, and vu_ref, which it does not use yet, has its own benches. The spec group of that run took 502 s of wall time on 8 cores. One chaos run at tt, the longest bench, takes about 165 s of CPU on one thread (design notes). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)
@@ -128,11 +139,12 @@ This installs the Python packages into build/venv when they are missing, builds 
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as device lists (NAME.cell) and the xschem schematics and symbols generated from them by tools/schgen.py |
+| cells/ | leaf cells as xschem schematics and symbols. sa_comp, bias_cgm and vu_ref are drawn by hand and are the source. integrator, sign_vi, vm_replica and chaos_core are still written as device lists (NAME.cell), from which tools/schgen.py generates their schematics, until their redesign settles |
 | spice/ | the levels above the leaf cells, and the co-simulation wrapper of the logic |
 | rtl/ | SystemVerilog logic |
 | benches/ | ngspice decks and their Python post steps |
 | driftchaos/ | measurement code (waveform reader, spectrum, bits, crossings, power, the ideal equation) |
 | tests/ | Python and logic tests, test inputs in tests/cases, planted faults in tests/faults |
+| crossings/ | the configuration of the corner crossings, run outside CI by `make crossings`, which writes doc/crossings.md |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | design review, design notes, the corner-crossings table and plots |
