@@ -47,7 +47,7 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 
 ## Results
 
-Figures from one full `signoff run signoff/driftchaos.toml` of this tree, run on 2026-12-24 before this table was written (`make test` runs the same). They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met, and the verdict of that run was SIGNOFF OPEN once every miss was listed there.
+Figures from one full `signoff run signoff/driftchaos.toml` of this tree, run on 2026-12-24 before this table was written (`make test` runs the same). They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met, and the clean-clone CI run of the same tree ended SIGNOFF OPEN, with every miss listed there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
