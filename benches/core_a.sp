@@ -5,6 +5,7 @@ vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 xbias vdd 0 en nbias pbias bias_cgm
+xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
 * States driven from absolute sources set to vm from the operating point,
@@ -22,7 +23,7 @@ rx x_source x 100
 * The probe reads the net current that the core sends into the replica's vm
 vvm vm vm_link 0
 rvm_link vm_link core_vm 1m
-xcore vdd 0 vgm nbias pbias core_vm vs z y x chaos_core
+xcore vdd 0 vgm nref pref core_vm vs z y x chaos_core
 
 * Holds for vs and the core's vm, open in the running circuit. Closed, with
 * the link to the replica open, they read the current a state sends into vs.
