@@ -22,12 +22,12 @@ T {vss} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vgm dir=inout}
 L 7 -100 40 -80 40 {}
 T {vgm} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=nref dir=inout}
 L 7 -100 60 -80 60 {}
-T {nbias} -75 54 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=pbias dir=inout}
+T {nref} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=pref dir=inout}
 L 7 100 0 80 0 {}
-T {pbias} 75 -6 0 1 0.2 0.2 {}
+T {pref} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=x dir=inout}
 L 7 100 20 80 20 {}
 T {x} 75 14 0 1 0.2 0.2 {}
