@@ -82,17 +82,17 @@ plots: chaos-typical
 
 # Block benches at the corner crossings, outside CI, two simulations at a time
 CROSSINGS_CONFIG := crossings/driftchaos_crossings.toml
-CROSSINGS_BENCHES := bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp
+CROSSINGS_BENCHES := bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp vu_ref vu_ref_start
 CROSSINGS_CORNERS := slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high
 CROSSINGS_OUT := $(BUILD)/signoff/driftchaos_crossings
 CROSSINGS_SIM := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 --out $(CROSSINGS_OUT)
 
 # signoff sim exits non-zero on any missed row, so the status is left to the
 # generator, which fails on a bench that did not run
-crossings: all
+crossings: all venv
 	@mkdir -p $(BUILD)
-	$(CROSSINGS_SIM) 2>&1 | tee $(BUILD)/crossings.log
-	$(PYTHON) tools/crossings_doc.py --config $(CROSSINGS_CONFIG) --log $(BUILD)/crossings.log \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(CROSSINGS_SIM) 2>&1 | tee $(BUILD)/crossings.log
+	$(VENV)/bin/python tools/crossings_doc.py --config $(CROSSINGS_CONFIG) --log $(BUILD)/crossings.log \
 	  --command "$(CROSSINGS_SIM)" --output doc/crossings.md
 
 clean:

@@ -119,8 +119,8 @@ The first circuit departs from the plan in two places, and the table says where.
    * - CR-2
      - serious
      - At fast_hot the lower scroll leaves the copies' linear range, because Vu = Is/gc grows from 93 mV to 134 mV with the bias current.
-     - Open. Is still follows the beta multiplier, whose current times R_B rises by a third from tt to fast_hot (bias_gm). A sign current set by a temperature-stable voltage over res_high_po is needed.
-     - chaos at fast_hot (spectral_line, ones_fraction), pending.
+     - The sign current comes from vu_ref, a bandgap reference whose unit current times one RS segment holds within 1.2% at every corner, so Vu follows gc and not the bias current. fast_hot is chaotic since (line 5%), and its ones fraction is still low.
+     - vu_ref_ir at every corner, chaos at fast_hot (spectral_line, startup_crossings, ones_fraction).
    * - CR-3
      - serious
      - The rail loop sets the units' current rather than their gm, and leaves regulation at ss, 1.71 V, -20 C with passives low.
@@ -143,7 +143,7 @@ The first circuit departs from the plan in two places, and the table says where.
      - sa_comp at every corner (kick_mv, delay_ns).
    * - CR-7
      - moderate
-     - The sign twin's error reaches 18 to 49% during the transition.
+     - The sign twin's error reaches 18 to 49% during the transition (11 to 46% with the sign current from vu_ref).
      - Open.
      - sign_vi, pending.
    * - CR-8

@@ -4,6 +4,9 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
 
 ```
             +-------------------------------------------------+
+  EN ------>| vu_ref: bandgap current reference (sign current)|--- nref, pref ---> chaos_core
+            +-------------------------------------------------+
+            +-------------------------------------------------+
   EN ------>| bias_cgm: beta multiplier on res_high_po R_B    |--- nbias, pbias ----+
             +-------------------------------------------------+                    |
             +-------------------------------------------------+                    |
@@ -31,7 +34,7 @@ Every integrator is an LVT inverter (the unit) on the regulated rail vgm, chargi
 
 With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the jerk equation with tau = C/gm, a = gc RS and Vu = Is/gc. The comparator compares x with vm.
 
-vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_high_po segments, whose unit current times one RS segment holds within 1.2% of its tt value at the three corners (`signoff sim signoff/driftchaos.toml vu_ref`, schematic) and at six more corners and crossings run with the same deck outside signoff. It is built and characterised on its own, and it is meant to set the sign current, so that Vu holds while gc follows 1/R. The core does not use it yet, because the core that goes with it is still being worked out (design notes, core attempt 4).
+vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_high_po segments, whose unit current times one RS segment holds within 1.2% of its tt value at the three corners (`signoff sim signoff/driftchaos.toml vu_ref`, schematic) and at six more corners and crossings run with the same deck outside signoff. It sets the sign current, so that Vu = Is/gc no longer grows with the bias current at fast_hot, where the core had locked onto one scroll before.
 
 ## Pins
 
@@ -51,45 +54,45 @@ Figures from one full `signoff run signoff/driftchaos.toml` of this tree, run on
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| spectral_line (%) | at most 10 | 3.5 | 2.2 | 99.96 | pending |
-| centroid (MHz) | 15 to 45 | 18.3 | 15.7 | 46.1 | pending |
-| ones_fraction | 0.38 to 0.62 | 0.39 | 0.50 | 0.00 | pending |
-| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.02 to 0.875 (5 of 16 in band) | | | pending |
-| startup_crossings | at least 10 | 23 | 22 | 0 | pending |
-| power (mW), tt only | at most 2 | 1.117 (1.027 supply, 0.09 logic estimate) | | | met |
-| function_typical, tt only | at least 190 of 200 | 196 | | | met |
-| function | at least 190 of 200 | 196 | 196 | 0 | pending |
+| spectral_line (%) | at most 10 | 6.3 | 4.6 | 5.3 | met |
+| centroid (MHz) | 15 to 45 | 18.8 | 16.7 | 23.7 | met |
+| ones_fraction | 0.38 to 0.62 | 0.435 | 0.585 | 0.215 | pending |
+| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.05 to 0.9 (4 of 16 in band) | | | pending |
+| startup_crossings | at least 10 | 23 | 23 | 25 | met |
+| power (mW), tt only | at most 2 | 1.211 (1.121 supply, 0.09 logic estimate) | | | met |
+| function_typical, tt only | at least 190 of 200 | 198 | | | met |
+| function | at least 190 of 200 | 198 | 198 | 197 | met |
 | bias_startup (ns) | at most 500 | 47 | 58 | 40 | met |
-| vm_startup (ns) | at most 500 | 129 | 2897 | 117 | pending |
-| rail_stability (deg) | at least 60 | 82 | 84 | 79 | met |
+| vm_startup (ns) | at most 500 | 134 | 170 | 145 | met |
+| rail_stability (deg) | at least 60 | 75 | 88 | 78 | met |
 | lag1_autocorrelation, model_agreement, logic and flow rows | | | | | not built |
 
-function reads 0 at fast_hot because a bit counts only while X keeps crossing vm (at least 10 times each way in the window), and there X stays on one scroll. The first count, which ignored that, read 200.
+A bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0.
 
 The project's own block rows, from the same run:
 
 | Row | Budget | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| integrator_tau (ns) | 1.2 to 2.1 | 3.37 | 4.86 | 2.54 | pending |
-| integrator_dc_gain | at least 100 | 36 | 41 | 27 | pending |
-| integrator_linearity (%) | at most 20 | 11.7 | 25.9 | 12.6 | pending |
-| effective_a | 0.744 to 0.856 | 0.417 | 0.395 | 0.390 | pending |
-| sign_transition (mV) | at most 5 | 0.32 | 0.33 | 1.22 | met |
-| sign_asymmetry | 0.98 to 1.02 | 0.994 | 0.975 | 1.002 | pending |
-| sign_trip (mV) | -4 to 4 | -0.51 | -0.56 | -0.46 | met |
+| integrator_tau (ns) | 1.2 to 2.1 | 3.20 | 4.64 | 2.40 | pending |
+| integrator_dc_gain | at least 100 | 35 | 39 | 26 | pending |
+| integrator_linearity (%) | at most 20 | 4.8 | 20.1 | 7.7 | pending |
+| effective_a | 0.744 to 0.856 | 0.479 | 0.466 | 0.426 | pending |
+| sign_transition (mV) | at most 5 | 0.33 | 0.30 | 1.17 | met |
+| sign_asymmetry | 0.98 to 1.02 | 0.998 | 0.989 | 0.994 | met |
+| sign_trip (mV) | -4 to 4 | -0.45 | -0.50 | -0.41 | met |
 | comparator_kick (mV), with the real node load | at most 2 | 0.058 | 0.082 | 0.025 | met |
 | comparator_resolution | 1 mV both signs | 1 | 1 | 1 | met |
 | comparator_delay (ns) | at most 20 | 2.26 | 3.17 | 1.76 | met |
-| vm_ripple (mV peak to peak) | at most 5 | 21.4 | 142.9 | 14.9 | pending |
-| rail_start_lock (starts) | 0 of 8 | 0 | 8 | 8 | pending |
-| enable_toggle (early valid bits) | 0 | | 0 | 23 | pending |
+| vm_ripple (mV peak to peak) | at most 5 | 19.4 | 29.7 | 21.0 | pending |
+| rail_start_lock (starts) | 0 of 8 | 0 | 0 | 0 | met |
+| enable_toggle (early valid bits) | 0 | | 0 | 0 | met |
 | vu_ref_ir (mV) | 6.444 to 6.842 | 6.643 | 6.686 | 6.582 | met |
 | vu_ref_ir_n (mV) | 6.722 to 7.137 | 6.929 | 6.905 | 6.909 | met |
 | vu_ref_supply (uA) | at most 60 | 44.9 | 40.4 | 49.6 | met |
 | vu_ref_startup (ns) | at most 200 | 86 | 90 | 93 | met |
 | vu_ref_stability (deg) | at least 60 | 75.7 | 72.5 | 79.7 | met |
 
-The whole circuit has 119 MOSFETs, and vu_ref, which it does not use yet, has its own benches. The spec group of that run took 502 s of wall time on 8 cores. One chaos run at tt, the longest bench, takes about 165 s of CPU on one thread (design notes). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
+The whole circuit has 136 MOSFETs (17 of them in vu_ref) and vu_ref's 9 PNPs. The spec group of that run took 1065 s of wall time on 8 cores. One chaos run at tt, the longest bench, took 250 s of user CPU with its post step (`make plots` under `/usr/bin/time`, one ngspice thread). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)

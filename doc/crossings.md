@@ -6,7 +6,7 @@ The corners that CI runs pair slow transistors with a low supply, cold and high 
 
 The run was made on 2026-12-24 with this command:
 
-    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
+    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp vu_ref vu_ref_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
 
 ## Corners
 
@@ -24,18 +24,22 @@ The status is the one signoff gives over the four corners.
 | Row | Figure | Limit | slow_cold_rc_low | fast_hot_rc_high | typical_rc_low | typical_rc_high | Status |
 |---|---|---|---|---|---|---|---|
 | bias_startup | `bias_start.settle_ns` | at most 500 ns | 52.91 | 53.68 | 43.8 | 50.29 | met on the schematic |
-| vm_startup | `vm_start.settle_ns` | at most 500 ns | 3900 | 3900 | 3900 | 3900 | missed on the schematic, 4 outside |
-| rail_stability | `rail_loop.phase_margin_deg` | at least 60 deg | no value | 82.36 | 82.4 | 82.44 | not measured |
-| integrator_tau | `integrator.tau_ns` | 1.2 to 2.1 ns | 3.825 | 4.062 | 2.717 | 4.097 | missed on the schematic, 4 outside |
-| integrator_dc_gain | `integrator.dc_gain` | at least 100 | 41.01 | 28.44 | 35.45 | 36.43 | missed on the schematic, 4 outside |
-| integrator_linearity | `integrator.lin_pct` | at most 20 % | 25.66 | 16.77 | 11.48 | 13.12 | missed on the schematic, 1 outside |
-| effective_a | `core_a.a_eff` | 0.744 to 0.856 | 0.3388 | 0.3826 | 0.4048 | 0.4296 | missed on the schematic, 4 outside |
-| sign_transition | `sign_vi.edge_mv` | at most 5 mV | 0.3037 | 0.9972 | 0.3416 | 0.3018 | met on the schematic |
-| sign_asymmetry | `sign_vi.delta` | 0.98 to 1.02 | 0.9895 | 0.9979 | 0.9974 | 0.9909 | met on the schematic |
-| sign_trip | `sign_vi.trip_mv` | -4 to 4 mV | -0.559 | -0.4691 | -0.5093 | -0.5036 | met on the schematic |
+| vm_startup | `vm_start.settle_ns` | at most 500 ns | 2919 | 155.6 | 132.4 | 167.2 | missed on the schematic, 1 outside |
+| rail_stability | `rail_loop.phase_margin_deg` | at least 60 deg | 134.3 | 81.91 | 76.11 | 76.57 | met on the schematic |
+| integrator_tau | `integrator.tau_ns` | 1.2 to 2.1 ns | 3.626 | 3.801 | 2.58 | 3.874 | missed on the schematic, 4 outside |
+| integrator_dc_gain | `integrator.dc_gain` | at least 100 | 39.63 | 27.17 | 34.38 | 35.16 | missed on the schematic, 4 outside |
+| integrator_linearity | `integrator.lin_pct` | at most 20 % | 19.34 | 10.84 | 4.412 | 7.48 | met on the schematic |
+| effective_a | `core_a.a_eff` | 0.744 to 0.856 | 0.3959 | 0.4239 | 0.46 | 0.4969 | missed on the schematic, 4 outside |
+| sign_transition | `sign_vi.edge_mv` | at most 5 mV | 0.3024 | 1.103 | 0.3475 | 0.3205 | met on the schematic |
+| sign_asymmetry | `sign_vi.delta` | 0.98 to 1.02 | 0.9947 | 0.9982 | 0.9978 | 0.9974 | met on the schematic |
+| sign_trip | `sign_vi.trip_mv` | -4 to 4 mV | -0.5107 | -0.4079 | -0.4505 | -0.4443 | met on the schematic |
 | comparator_kick | `sa_comp.kick_mv` | at most 2 mV | 0.1029 | 0.007416 | 0.06477 | 0.0519 | met on the schematic |
 | comparator_resolution | `sa_comp.resolve_1mv` | at least 1 | 1 | 1 | 1 | 1 | met on the schematic |
 | comparator_delay | `sa_comp.delay_ns` | at most 20 ns | 3.168 | 1.837 | 2.259 | 2.259 | met on the schematic |
+| vu_ref_ir | `vu_ref.iu_r_mv` | 6.444 to 6.842 mV | 6.685 | 6.62 | 6.644 | 6.641 | met on the schematic |
+| vu_ref_ir_n | `vu_ref.iun_r_mv` | 6.722 to 7.137 mV | 6.845 | 6.916 | 6.895 | 6.96 | met on the schematic |
+| vu_ref_supply | `vu_ref.idd_ua` | at most 60 uA | 52.66 | 38.29 | 51.72 | 39.94 | met on the schematic |
+| vu_ref_startup | `vu_ref_start.settle_ns` | at most 200 ns | 74.08 | 120 | 77.69 | 95.14 | met on the schematic |
 
 ## Every figure
 
@@ -70,51 +74,48 @@ The status is the one signoff gives over the four corners.
 | bias_start | idd_ua | 41.72 | 39.17 | 51.07 | 34.79 |
 | bias_start | ib_off_ua | 8.666e-07 | 3.8e-05 | 1.832e-06 | 1.832e-06 |
 | bias_start | idd_off_ua | 2.608e-05 | 0.01485 | 0.0001119 | 0.0001119 |
-| vm_start | vm_ramp | 0.6569 | 0.6658 | 0.7131 | 0.6794 |
-| vm_start | vm_en | 0.6572 | 0.6658 | 0.7128 | 0.6794 |
-| vm_start | last_ramp | 4.886e-06 | 4.884e-06 | 4.864e-06 | 4.892e-06 |
-| vm_start | last_en | 8.894e-06 | 8.883e-06 | 8.899e-06 | 8.774e-06 |
-| vm_start | ramp_still_out | 0.06712 | 0.002233 | 0.005017 | 0.002664 |
-| vm_start | en_still_out | 0.06192 | 0.002064 | 0.0101 | -0.0003636 |
-| vm_start | settle_ramp_ns | 3900 | 3900 | 3900 | 3900 |
-| vm_start | settle_en_ns | 2900 | 2900 | 2900 | 2774 |
-| vm_start | settle_ns | 3900 | 3900 | 3900 | 3900 |
-| vm_start | vm_v | 0.6572 | 0.6658 | 0.7128 | 0.6794 |
-| rail_loop | dc_gain_db | - | 16.32 | 19.46 | 21.12 |
-| rail_loop | unity | - | 6.48e+07 | 8.816e+07 | 6.086e+07 |
-| rail_loop | phase_at_unity | - | -97.64 | -97.6 | -97.56 |
-| rail_loop | unity_mhz | - | 64.8 | 88.16 | 60.86 |
-| rail_loop | phase_margin_deg | - | 82.36 | 82.4 | 82.44 |
-| integrator | gain_1k | 41.01 | 28.44 | 35.45 | 36.43 |
-| integrator | unity_hz | 4.161e+07 | 3.918e+07 | 5.859e+07 | 3.885e+07 |
-| integrator | gm_us | 494.4 | 571.5 | 688.8 | 573.5 |
-| integrator | dc_gain | 41.01 | 28.44 | 35.45 | 36.43 |
-| integrator | lin_pct | 25.66 | 16.77 | 11.48 | 13.12 |
-| integrator | ic_max_ua | 642.8 | 346.5 | 571.8 | 495.6 |
-| integrator | gc_us | 225.6 | 274.2 | 327.5 | 273.2 |
-| integrator | copy_mismatch_pct | 1.655 | -1.225 | 0.7769 | 0.8697 |
-| integrator | gc_pos_us | 229.3 | 274.2 | 330 | 275.6 |
-| integrator | gc_neg_us | 225.6 | 277.6 | 327.5 | 273.2 |
-| integrator | pos_offset_mv | 5.765 | 4.998 | 4.942 | 5.27 |
-| integrator | neg_offset_mv | 6.98 | 5.774 | 5.712 | 6.194 |
-| integrator | lin_incr_pct | 53.08 | 25.4 | 17.19 | 25.27 |
-| integrator | dc_gain_op | 41.03 | 28.44 | 35.46 | 36.43 |
-| integrator | tau_ns | 3.825 | 4.062 | 2.717 | 4.097 |
-| integrator | c_st_pf | 1.891 | 2.321 | 1.871 | 2.35 |
-| integrator | vm_v | 0.685 | 0.6546 | 0.7087 | 0.6764 |
-| integrator | vgm_v | 1.434 | 1.165 | 1.393 | 1.318 |
-| core_a | a_eff | 0.3388 | 0.3826 | 0.4048 | 0.4296 |
-| core_a | vm_error_pct | 4.915 | 13.65 | 5.647 | 7.072 |
-| sign_vi | x_upper | -0.0008627 | -0.0009561 | -0.0008509 | -0.0008055 |
-| sign_vi | x_lower | -0.0004044 | 0.000528 | -0.0002105 | -0.0002476 |
-| sign_vi | trip_first | -0.000559 | -0.0004691 | -0.0005093 | -0.0005036 |
-| sign_vi | trip_last | -0.000559 | -0.0004691 | -0.0005093 | -0.0005036 |
-| sign_vi | is_ua | 30.59 | 29.32 | 37.96 | 25.67 |
-| sign_vi | width_mv | 0.4583 | 1.484 | 0.6403 | 0.5578 |
-| sign_vi | delta | 0.9895 | 0.9979 | 0.9974 | 0.9909 |
-| sign_vi | trip_mv | -0.559 | -0.4691 | -0.5093 | -0.5036 |
-| sign_vi | edge_mv | 0.3037 | 0.9972 | 0.3416 | 0.3018 |
-| sign_vi | twin_pct | 49.49 | 11.62 | 22.07 | 16.45 |
+| vm_start | settle_ramp_ns | 2919 | 12.68 | 16.46 | 7.453 |
+| vm_start | settle_en_ns | 1948 | 155.6 | 132.4 | 167.2 |
+| vm_start | settle_ns | 2919 | 155.6 | 132.4 | 167.2 |
+| vm_start | vm_v | 0.6944 | 0.666 | 0.7123 | 0.6805 |
+| vm_start | ripple_ramp_mv | 45.41 | 13.87 | 20.24 | 16.11 |
+| vm_start | ripple_en_mv | 43.82 | 14.26 | 21.71 | 17.3 |
+| vm_start | vm_ripple_mv | 45.41 | 14.26 | 21.71 | 17.3 |
+| rail_loop | dc_gain_db | 2.542 | 15.88 | 19.66 | 20.82 |
+| rail_loop | unity | 7.184e+06 | 6.611e+07 | 1.05e+08 | 7.157e+07 |
+| rail_loop | phase_at_unity | -45.7 | -98.09 | -103.9 | -103.4 |
+| rail_loop | unity_mhz | 7.184 | 66.11 | 105 | 71.57 |
+| rail_loop | phase_margin_deg | 134.3 | 81.91 | 76.11 | 76.57 |
+| integrator | gain_1k | 39.63 | 27.17 | 34.38 | 35.16 |
+| integrator | unity_hz | 4.39e+07 | 4.187e+07 | 6.169e+07 | 4.108e+07 |
+| integrator | gm_us | 524 | 608.6 | 726.6 | 607.4 |
+| integrator | dc_gain | 39.63 | 27.17 | 34.38 | 35.16 |
+| integrator | lin_pct | 19.34 | 10.84 | 4.412 | 7.48 |
+| integrator | ic_max_ua | 615.7 | 398 | 632.5 | 550.2 |
+| integrator | gc_us | 240.9 | 294.9 | 352 | 293.4 |
+| integrator | copy_mismatch_pct | 1.16 | -1.549 | 0.1658 | 0.3273 |
+| integrator | gc_pos_us | 243.7 | 294.9 | 352.6 | 294.4 |
+| integrator | gc_neg_us | 240.9 | 299.5 | 352 | 293.4 |
+| integrator | pos_offset_mv | 4.054 | 3.771 | 4.242 | 3.984 |
+| integrator | neg_offset_mv | 4.703 | 4.145 | 4.806 | 4.5 |
+| integrator | lin_incr_pct | 44.4 | 16.2 | 6.975 | 17.39 |
+| integrator | dc_gain_op | 39.66 | 27.18 | 34.38 | 35.17 |
+| integrator | tau_ns | 3.626 | 3.801 | 2.58 | 3.874 |
+| integrator | c_st_pf | 1.9 | 2.314 | 1.875 | 2.353 |
+| integrator | vm_v | 0.6862 | 0.6564 | 0.7079 | 0.677 |
+| integrator | vgm_v | 1.408 | 1.121 | 1.347 | 1.28 |
+| core_a | a_eff | 0.3959 | 0.4239 | 0.46 | 0.4969 |
+| core_a | vm_error_pct | 5.002 | 16.61 | 7.17 | 7.546 |
+| sign_vi | x_upper | -0.0008132 | -0.0009019 | -0.000798 | -0.0007648 |
+| sign_vi | x_lower | -0.0003175 | 0.0006946 | -0.0001322 | -0.0001653 |
+| sign_vi | trip_first | -0.0005107 | -0.0004079 | -0.0004505 | -0.0004443 |
+| sign_vi | trip_last | -0.0005107 | -0.0004079 | -0.0004505 | -0.0004443 |
+| sign_vi | is_ua | 38.34 | 28.01 | 37.86 | 28.84 |
+| sign_vi | width_mv | 0.4956 | 1.597 | 0.6658 | 0.5995 |
+| sign_vi | delta | 0.9947 | 0.9982 | 0.9978 | 0.9974 |
+| sign_vi | trip_mv | -0.5107 | -0.4079 | -0.4505 | -0.4443 |
+| sign_vi | edge_mv | 0.3024 | 1.103 | 0.3475 | 0.3205 |
+| sign_vi | twin_pct | 58.37 | 11.29 | 21.64 | 16.31 |
 | sa_comp | kick_mv | 0.1029 | 0.007416 | 0.06477 | 0.0519 |
 | sa_comp | kick_peak_mv | 0.9218 | 0.9851 | 1.183 | 0.9436 |
 | sa_comp | kick_diff_mv | 0.7881 | 0.6424 | 0.8434 | 0.6623 |
@@ -126,7 +127,36 @@ The status is the one signoff gives over the four corners.
 | sa_comp | supply_ua | 2.321 | 2.737 | 2.635 | 2.635 |
 | sa_comp | supply_hold_ua | 2.242 | 2.727 | 2.584 | 2.584 |
 | sa_comp | checks_failed | 0 | 0 | 0 | 0 |
+| vu_ref | iu_ua | 12.97 | 9.274 | 12.62 | 9.576 |
+| vu_ref | iu_r_mv | 6.685 | 6.62 | 6.644 | 6.641 |
+| vu_ref | iun_ua | 13.28 | 9.688 | 13.1 | 10.03 |
+| vu_ref | iun_r_mv | 6.845 | 6.916 | 6.895 | 6.96 |
+| vu_ref | rseg_ohm | 515.6 | 713.9 | 526.5 | 693.6 |
+| vu_ref | idd_ua | 52.66 | 38.29 | 51.72 | 39.94 |
+| vu_ref | offset_mv | 0.2849 | 0.6967 | 0.4012 | 0.3152 |
+| vu_ref_start | ip_end1 | 12.97 | 9.274 | 12.62 | 9.576 |
+| vu_ref_start | in_end1 | 13.28 | 9.688 | 13.1 | 10.03 |
+| vu_ref_start | ip_end2 | 12.97 | 9.274 | 12.62 | 9.576 |
+| vu_ref_start | in_end2 | 13.28 | 9.688 | 13.1 | 10.03 |
+| vu_ref_start | tp1 | 7.747e-07 | 7.567e-07 | 7.415e-07 | 7.015e-07 |
+| vu_ref_start | tn1 | 7.646e-07 | 6.734e-07 | 6.944e-07 | 7.237e-07 |
+| vu_ref_start | tp2 | 3.073e-06 | 3.12e-06 | 3.077e-06 | 3.095e-06 |
+| vu_ref_start | tn2 | 3.074e-06 | 3.12e-06 | 3.078e-06 | 3.095e-06 |
+| vu_ref_start | wp1 | 3.391e-07 | 1.6e-08 | 6.439e-08 | 3.943e-08 |
+| vu_ref_start | wn1 | 2.941e-07 | 2.808e-08 | 1.303e-08 | 4.636e-07 |
+| vu_ref_start | wp2 | 3.391e-07 | 1.6e-08 | 6.439e-08 | 3.943e-08 |
+| vu_ref_start | wn2 | 2.941e-07 | 2.808e-08 | 1.303e-08 | 4.636e-07 |
+| vu_ref_start | idd_on | 52.66 | 38.29 | 51.72 | 39.94 |
+| vu_ref_start | idd_off | 0.002342 | 0.02658 | 0.003924 | 0.003476 |
+| vu_ref_start | ramp_entry_ns | 774.7 | 756.7 | 741.5 | 723.7 |
+| vu_ref_start | settle_ramp_ns | 0 | 0 | 0 | 0 |
+| vu_ref_start | settle_en_ns | 74.08 | 120 | 77.69 | 95.14 |
+| vu_ref_start | settle_ns | 74.08 | 120 | 77.69 | 95.14 |
+| vu_ref_start | iu_ua | 12.97 | 9.274 | 12.62 | 9.576 |
+| vu_ref_start | iun_ua | 13.28 | 9.688 | 13.1 | 10.03 |
+| vu_ref_start | idd_ua | 52.66 | 38.29 | 51.72 | 39.94 |
+| vu_ref_start | idd_off_ua | 0.002342 | 0.02658 | 0.003924 | 0.003476 |
 
 ## Runs that failed
 
-- rail_loop at slow_cold_rc_low: the measure unity, phase_at_unity found nothing, and other figures rest on it; see build/signoff/driftchaos_crossings/spec/rail_loop/slow_cold_rc_low/run.log
+Every bench ran at every corner.

@@ -90,3 +90,21 @@ What failed is the integrating unit. With the ic cascoded (cascode gates 0.3 V e
 | cascoded (0.4 V), lead | fast_hot | 12.6 | 95.4 | 0.965 | 46 | 2.60 |
 
 Neither was adopted, because the first circuit still meets every row at tt and slow_cold. At fast_hot every variant spends its time on one scroll at the scroll frequency (0.15/tau, about 100 MHz with tau of 1.16 to 1.49 ns). The x weight there is 12 to 17% below z's (core_a: z 0.76, y 0.75, x 0.63 to 0.65), vm carries 18.5% of the signal current, and the supply power rises to 2.6 mW. The next attempt needs an integrating unit whose gain does not come from headroom that fast_hot lacks (a conductance cancellation at st, or longer units on y and x only), and the cause of the weak x weight found before the corners are run again.
+
+## Sign current from the bandgap reference
+
+The fast_hot lock of the first circuit had one cause that the fourth attempt isolated: Is followed the beta multiplier, so Vu = Is/gc grew by about a third from tt to fast_hot and the lower scroll left the copies' linear range (CR-2). We fed the sign circuit's tail and sinks from vu_ref instead, and changed nothing else in the core. The reference's NMOS unit carries 4% more than its PMOS unit, so the sinks are 4% narrower than a unit (W = 1.97 um), which brought Delta from 0.975 to 1.002 to 0.989 to 0.998 (sign_vi bench). Is is now 29.2, 32.6 and 36.7 uA at slow_cold, tt and fast_hot.
+
+The core at fast_hot became chaotic (chaos bench, `signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`, schematic netlists):
+
+| Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
+|---|---|---|---|---|---|
+| tt | 3.9 | 17.2 | 0.385 | 28 | 196 |
+| slow_cold | 2.9 | 15.1 | 0.445 | 21 | 197 |
+| fast_hot | 4.8 | 28.8 | 0.14 | 25 | 195 |
+
+Its lower scroll still held it longer than the upper one. The plain unit's gm rises with its input when the PMOS is 2.5 times the NMOS width (246 uS at -100 mV against 323 uS at +100 mV for a half unit at tt), so the copies are stronger on one side. With every unit's PMOS 3.5 times the NMOS width, the integrator's gm deviation fell to 4.8%, 20.1% and 7.7% (tt, slow_cold, fast_hot), a rose to 0.43 to 0.48, and the ones fraction moved to 0.435, 0.585 and 0.215 at the three corners. The fast_hot figure is still out of band, and the cause we take forward is the low a with a leak of 0.038 there, where the orbit is still partly held by saturation.
+
+## CPU time with the chaotic corners
+
+Now that every corner is chaotic, the chaos runs take more time steps. One chaos run at tt took 250 s of user CPU including its post step (`make plots` timed with /usr/bin/time, one ngspice thread), against 165 s for the first circuit, and the spec group of a full `signoff run` took 1065 s of wall time on 8 cores, against 502 s.
