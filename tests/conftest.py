@@ -144,3 +144,20 @@ def chaos_raw(tmp_path_factory):
     columns, answers = chaos_signals()
     path = write_raw(tmp_path_factory.mktemp("chaos") / "chaos.raw", columns)
     return path, columns, answers
+
+
+def run_post(module, arguments, capsys):
+    """Run a bench post step's main() and return its exit code, stdout and stderr."""
+    code = module.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def figures(text, every_line=False):
+    """Figures printed as 'name = number'; with every_line, any other line is an error."""
+    lines = text.strip().splitlines()
+    if not every_line:
+        lines = [line for line in lines if " = " in line]
+    pairs = (line.split(" = ") for line in lines)
+    return {name: float(value) for name, value in pairs}
+

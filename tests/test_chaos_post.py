@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import conftest
+
 from conftest import chaos_signals, clock, write_raw
 from driftchaos.bits import working_bits
 from driftchaos.crossings import CrossingCounts, crossing_counts
@@ -20,14 +22,11 @@ NAMES = ["line_pct", "centroid_mhz", "ones_fraction", "startup_crossings", "powe
 
 
 def run_post(arguments, capsys):
-    code = chaos_post.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
+    return conftest.run_post(chaos_post, arguments, capsys)
 
 
 def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines())
-    return {name: float(value) for name, value in pairs}
+    return conftest.figures(text, every_line=True)
 
 
 def variant(tmp_path_factory, **options):

@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import conftest
+from conftest import figures
+
 from conftest import clock
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "enable_toggle_post.py"
@@ -55,14 +58,7 @@ def toggle(frequency, sign=1.0, valid_from=VALID_FROM):
 
 
 def run_post(arguments, capsys):
-    code = enable_toggle_post.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
+    return conftest.run_post(enable_toggle_post, arguments, capsys)
 
 
 def post_figures(tmp_path, raw_writer, capsys, columns):

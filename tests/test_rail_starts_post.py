@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import conftest
+from conftest import figures
+
 from driftchaos import MeasurementError
 
 POST = Path(__file__).resolve().parent.parent / "benches" / "rail_starts_post.py"
@@ -57,14 +60,7 @@ def starts(late_level):
 
 
 def run_post(arguments, capsys):
-    code = rail_starts_post.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
+    return conftest.run_post(rail_starts_post, arguments, capsys)
 
 
 # One start

@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import conftest
+from conftest import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "vm_start_post.py"
 DECK = ROOT / "benches" / "vm_start.sp"
@@ -31,14 +34,7 @@ def vm_wave(ramp_until, en_until, ramp_ripple, en_ripple, en_drift=0.0):
 
 
 def run_post(arguments, capsys):
-    code = vm_start_post.main([str(argument) for argument in arguments])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def figures(text):
-    pairs = (line.split(" = ") for line in text.strip().splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
+    return conftest.run_post(vm_start_post, arguments, capsys)
 
 
 # Known answers in both orders
