@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
-DRAWN := bias_cgm sa_comp vu_ref
+DRAWN := bias_cgm vm_replica sa_comp vu_ref
 CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(filter-out $(DRAWN),$(LEAVES))))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 

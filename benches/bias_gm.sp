@@ -3,7 +3,20 @@ bias_cgm gm of a mirror unit times R_B, at the operating point
 
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en nbias pbias bias_cgm
+xdut vdd 0 en nbias pbias rb bias_cgm
+
+* R_B, the eight segments that chaos_core holds in the circuit, with a probe
+* for its current. Terminals follow the core's netlist, since the kit's model
+* has its head at one end.
+vrb rb rb_top 0
+xrb1 rb_1 rb_top 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb2 rb_2 rb_1 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb3 rb_3 rb_2 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb4 rb_4 rb_3 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb5 rb_5 rb_4 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb6 rb_6 rb_5 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb7 rb_7 rb_6 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb8 0 rb_7 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
 
 * Unit with the core device's bias, its drain held at its gate voltage
 vstep g nbias dc 0
@@ -15,20 +28,13 @@ xmg d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=
 vdn dn 0 {vdd/2}
 xmn dn nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
-* Copy of R_B at the voltage across the cell's own
-erb ra 0 xdut.rb_top 0 1
-vrb ra rb 0
-xrb1 rb rb1 0 sky130_fd_pr__res_high_po W=1.41 L=6 mult=1
-xrb2 rb1 rb2 0 sky130_fd_pr__res_high_po W=1.41 L=6 mult=1
-xrb3 rb2 0 0 sky130_fd_pr__res_high_po W=1.41 L=6 mult=1
-
 .control
 * Each op opens a new plot, so results are carried in variables
 op
 let ib = -i(vdn)
-let rb = v(ra)/i(vrb)
+let rb_ohm = v(rb)/i(vrb)
 set ib = "$&ib"
-set rb = "$&rb"
+set rb = "$&rb_ohm"
 alter vstep dc=1m
 op
 let id = i(vid)

@@ -7,7 +7,18 @@ vidd vdd vdd_bias 0
 ven en_drive 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
 ren en_drive en 1k
 
-xdut vdd_bias 0 en nbias pbias bias_cgm
+xdut vdd_bias 0 en nbias pbias rb bias_cgm
+
+* R_B, the eight segments that chaos_core holds in the circuit. Terminals
+* follow the core's netlist, since the kit's model has its head at one end.
+xrb1 rb_1 rb 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb2 rb_2 rb_1 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb3 rb_3 rb_2 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb4 rb_4 rb_3 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb5 rb_5 rb_4 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb6 rb_6 rb_5 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb7 rb_7 rb_6 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrb8 0 rb_7 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
 
 * User load on nbias, measured unit first
 vdn1 dn1 0 {vdd/2}

@@ -4,7 +4,7 @@ chaos_core effective a and net signal current into vm, states driven
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-xbias vdd 0 en nbias pbias bias_cgm
+xbias vdd 0 en nbias pbias rb bias_cgm
 xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
@@ -23,7 +23,7 @@ rx x_source x 100
 * The probe reads the net current that the core sends into the replica's vm
 vvm vm vm_link 0
 rvm_link vm_link core_vm 1m
-xcore vdd 0 vgm nref pref core_vm vs z y x chaos_core
+xcore vdd 0 vgm nref pref rb core_vm vs z y x chaos_core
 
 * Holds for vs and the core's vm, open in the running circuit. Closed, with
 * the link to the replica open, they read the current a state sends into vs.

@@ -4,13 +4,13 @@ integrator unit: gm, DC gain, linearity, current limit and state copies
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-xbias vdd 0 en nbias pbias bias_cgm
+xbias vdd 0 en nbias pbias rb bias_cgm
 xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
 * The core is the rail's load. Its states sit at vm and its vm return goes
 * into a copy, so that its many DC solutions leave the replica's vm alone.
-xcore vdd 0 vgm nref pref core_vm core_vs core_vm core_vm core_vm chaos_core
+xcore vdd 0 vgm nref pref rb core_vm core_vs core_vm core_vm core_vm chaos_core
 ecore core_vm_source 0 vm 0 1
 vcore core_vm_source core_vm 0
 

@@ -19,6 +19,7 @@ C {devices/iopin.sym} 0 520 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -410 0 0 {name=p3 lab=en}
 C {devices/opin.sym} 4640 -420 0 0 {name=p4 lab=nbias}
 C {devices/opin.sym} 4040 -420 0 0 {name=p5 lab=pbias}
+C {devices/iopin.sym} 2160 -120 1 0 {name=p6 lab=rb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -300 0 1 {name=mn_ref
 L=1
 W=2
@@ -117,54 +118,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2160 -160 0 0 {name=r_b1
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 -80 0 0 {name=r_b2
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 0 0 0 {name=r_b3
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 80 0 0 {name=r_b4
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 160 0 0 {name=r_b5
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 240 0 0 {name=r_b6
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 320 0 0 {name=r_b7
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2160 400 0 0 {name=r_b8
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4260 -520 0 0 {name=mp_nout
 L=1
 W=3.8
@@ -437,7 +390,7 @@ value=4f}
 C {devices/capa.sym} 380 700 0 0 {name=cw_pcore
 m=1
 value=4f}
-C {devices/capa.sym} 520 700 0 0 {name=cw_rb_top
+C {devices/capa.sym} 520 700 0 0 {name=cw_rb
 m=1
 value=3f}
 C {devices/capa.sym} 660 700 0 0 {name=cw_nbias
@@ -556,35 +509,36 @@ N 1960 -300 2040 -300 {lab=ncore}
 N 2040 -300 2120 -300 {lab=ncore}
 C {devices/lab_wire.sym} 2040 -300 0 0 {name=l23 lab=ncore}
 N 2160 -330 2160 -400 {lab=pcore}
-N 2160 -270 2160 -220 {lab=rb_top}
+N 2160 -270 2160 -220 {lab=rb}
 N 2160 -300 2190 -300 {lab=vss}
 C {devices/lab_pin.sym} 2190 -300 0 1 {name=l24 lab=vss}
 T {K = 4 units on R_B} 2170 -265 0 0 0.2 0.2 {layer=8}
 N 2330 -300 2360 -300 {lab=ncore}
 C {devices/lab_pin.sym} 2330 -300 0 0 {name=l25 lab=ncore}
 N 2400 -330 2400 -400 {lab=pcore}
-N 2400 -270 2400 -220 {lab=rb_top}
+N 2400 -270 2400 -220 {lab=rb}
 N 2400 -300 2430 -300 {lab=vss}
 C {devices/lab_pin.sym} 2430 -300 0 1 {name=l26 lab=vss}
 T {K unit} 2410 -265 0 0 0.2 0.2 {layer=8}
 N 2570 -300 2600 -300 {lab=ncore}
 C {devices/lab_pin.sym} 2570 -300 0 0 {name=l27 lab=ncore}
 N 2640 -330 2640 -400 {lab=pcore}
-N 2640 -270 2640 -220 {lab=rb_top}
+N 2640 -270 2640 -220 {lab=rb}
 N 2640 -300 2670 -300 {lab=vss}
 C {devices/lab_pin.sym} 2670 -300 0 1 {name=l28 lab=vss}
 T {K unit} 2650 -265 0 0 0.2 0.2 {layer=8}
 N 2810 -300 2840 -300 {lab=ncore}
 C {devices/lab_pin.sym} 2810 -300 0 0 {name=l29 lab=ncore}
 N 2880 -330 2880 -400 {lab=pcore}
-N 2880 -270 2880 -220 {lab=rb_top}
+N 2880 -270 2880 -220 {lab=rb}
 N 2880 -300 2910 -300 {lab=vss}
 C {devices/lab_pin.sym} 2910 -300 0 1 {name=l30 lab=vss}
 T {K unit} 2890 -265 0 0 0.2 0.2 {layer=8}
 N 2160 -400 2880 -400 {lab=pcore}
-N 2160 -220 2280 -220 {lab=rb_top}
-N 2280 -220 3920 -220 {lab=rb_top}
-C {devices/lab_wire.sym} 2280 -220 0 0 {name=l31 lab=rb_top}
+N 2160 -220 2280 -220 {lab=rb}
+N 2280 -220 3920 -220 {lab=rb}
+N 2160 -220 2160 -120 {lab=rb}
+C {devices/lab_wire.sym} 2280 -220 0 0 {name=l31 lab=rb}
 N 2400 -640 2400 -550 {lab=vdd}
 N 2400 -490 2400 -400 {lab=pcore}
 N 2330 -520 2360 -520 {lab=en}
@@ -592,47 +546,9 @@ C {devices/lab_pin.sym} 2330 -520 0 0 {name=l32 lab=en}
 N 2400 -520 2430 -520 {lab=vdd}
 C {devices/lab_pin.sym} 2430 -520 0 1 {name=l33 lab=vdd}
 T {minimum switch} 2410 -620 0 0 0.2 0.2 {layer=8}
-N 2160 -190 2160 -220 {lab=rb_top}
-N 2160 -130 2160 -120 {lab=rb_1}
-N 2160 -120 2160 -110 {lab=rb_1}
-C {devices/lab_wire.sym} 2160 -120 0 0 {name=l34 lab=rb_1}
-N 2160 -50 2160 -40 {lab=rb_2}
-N 2160 -40 2160 -30 {lab=rb_2}
-C {devices/lab_wire.sym} 2160 -40 0 0 {name=l35 lab=rb_2}
-N 2160 30 2160 40 {lab=rb_3}
-N 2160 40 2160 50 {lab=rb_3}
-C {devices/lab_wire.sym} 2160 40 0 0 {name=l36 lab=rb_3}
-N 2160 110 2160 120 {lab=rb_4}
-N 2160 120 2160 130 {lab=rb_4}
-C {devices/lab_wire.sym} 2160 120 0 0 {name=l37 lab=rb_4}
-N 2160 190 2160 200 {lab=rb_5}
-N 2160 200 2160 210 {lab=rb_5}
-C {devices/lab_wire.sym} 2160 200 0 0 {name=l38 lab=rb_5}
-N 2160 270 2160 280 {lab=rb_6}
-N 2160 280 2160 290 {lab=rb_6}
-C {devices/lab_wire.sym} 2160 280 0 0 {name=l39 lab=rb_6}
-N 2160 350 2160 360 {lab=rb_7}
-N 2160 360 2160 370 {lab=rb_7}
-C {devices/lab_wire.sym} 2160 360 0 0 {name=l40 lab=rb_7}
-N 2160 430 2160 520 {lab=vss}
-N 2090 -160 2090 520 {lab=vss}
-N 2140 -160 2090 -160 {lab=vss}
-N 2140 -80 2090 -80 {lab=vss}
-N 2140 0 2090 0 {lab=vss}
-N 2140 80 2090 80 {lab=vss}
-N 2140 160 2090 160 {lab=vss}
-N 2140 240 2090 240 {lab=vss}
-N 2140 320 2090 320 {lab=vss}
-N 2140 400 2090 400 {lab=vss}
-T {R_B, 8 x 0.61 kOhm segments carry
-both K branches, 10 uA at tt} 2290 -185 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 -85 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 -5 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 75 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 155 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 235 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 315 0 0 0.2 0.2 {layer=8}
-T {same segment as RS} 2290 395 0 0 0.2 0.2 {layer=8}
+T {R_B, 8 x 0.61 kOhm segments that carry
+both K branches, 10 uA at tt. They are placed
+in chaos_core, in one array with RS} 2190 -170 0 0 0.2 0.2 {layer=8}
 N 3200 -640 3200 -550 {lab=vdd}
 N 3200 -490 3200 -420 {lab=pbias}
 N 3160 -520 3160 -460 {lab=pbias}
@@ -651,7 +567,7 @@ T {minimum switch} 3450 -620 0 0 0.2 0.2 {layer=8}
 N 3130 -300 3160 -300 {lab=ncore}
 C {devices/lab_pin.sym} 3130 -300 0 0 {name=l44 lab=ncore}
 N 3200 -330 3200 -420 {lab=pbias}
-N 3200 -270 3200 -220 {lab=rb_top}
+N 3200 -270 3200 -220 {lab=rb}
 N 3200 -300 3230 -300 {lab=vss}
 C {devices/lab_pin.sym} 3230 -300 0 1 {name=l45 lab=vss}
 T {copy of the K units,
@@ -659,21 +575,21 @@ so pbias repeats pcore} 3210 -265 0 0 0.2 0.2 {layer=8}
 N 3370 -300 3400 -300 {lab=ncore}
 C {devices/lab_pin.sym} 3370 -300 0 0 {name=l46 lab=ncore}
 N 3440 -330 3440 -420 {lab=pbias}
-N 3440 -270 3440 -220 {lab=rb_top}
+N 3440 -270 3440 -220 {lab=rb}
 N 3440 -300 3470 -300 {lab=vss}
 C {devices/lab_pin.sym} 3470 -300 0 1 {name=l47 lab=vss}
 T {K copy} 3450 -265 0 0 0.2 0.2 {layer=8}
 N 3610 -300 3640 -300 {lab=ncore}
 C {devices/lab_pin.sym} 3610 -300 0 0 {name=l48 lab=ncore}
 N 3680 -330 3680 -420 {lab=pbias}
-N 3680 -270 3680 -220 {lab=rb_top}
+N 3680 -270 3680 -220 {lab=rb}
 N 3680 -300 3710 -300 {lab=vss}
 C {devices/lab_pin.sym} 3710 -300 0 1 {name=l49 lab=vss}
 T {K copy} 3690 -265 0 0 0.2 0.2 {layer=8}
 N 3850 -300 3880 -300 {lab=ncore}
 C {devices/lab_pin.sym} 3850 -300 0 0 {name=l50 lab=ncore}
 N 3920 -330 3920 -420 {lab=pbias}
-N 3920 -270 3920 -220 {lab=rb_top}
+N 3920 -270 3920 -220 {lab=rb}
 N 3920 -300 3950 -300 {lab=vss}
 C {devices/lab_pin.sym} 3950 -300 0 1 {name=l51 lab=vss}
 T {K copy} 3930 -265 0 0 0.2 0.2 {layer=8}
@@ -714,8 +630,8 @@ C {devices/lab_pin.sym} 380 640 0 0 {name=l58 lab=pcore}
 N 380 730 380 760 {lab=vss}
 T {core gate
 wiring} 350 780 0 0 0.16 0.16 {layer=8}
-N 520 670 520 640 {lab=rb_top}
-C {devices/lab_pin.sym} 520 640 0 0 {name=l59 lab=rb_top}
+N 520 670 520 640 {lab=rb}
+C {devices/lab_pin.sym} 520 640 0 0 {name=l59 lab=rb}
 N 520 730 520 760 {lab=vss}
 T {K sources
 to R_B} 490 780 0 0 0.16 0.16 {layer=8}

@@ -28,3 +28,6 @@ T {nbias} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=pbias dir=out}
 L 7 100 20 80 20 {}
 T {pbias} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=rb dir=inout}
+L 7 100 40 80 40 {}
+T {rb} 75 34 0 1 0.2 0.2 {}

@@ -19,24 +19,24 @@ T {vdd} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 L 7 -100 20 -80 20 {}
 T {vss} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=en dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in}
 L 7 -100 40 -80 40 {}
 T {en} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=in}
 L 7 -100 60 -80 60 {}
 T {nbias} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=pbias dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=pbias dir=in}
 L 7 -100 80 -80 80 {}
 T {pbias} -75 74 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vgm dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=vgm dir=out}
 L 7 100 0 80 0 {}
 T {vgm} 75 -6 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=vm dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=vm dir=out}
 L 7 100 20 80 20 {}
 T {vm} 75 14 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=vctl dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=vctl dir=out}
 L 7 100 40 80 40 {}
 T {vctl} 75 34 0 1 0.2 0.2 {}
-B 5 97.5 57.5 102.5 62.5 {name=vgate dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=vgate dir=in}
 L 7 100 60 80 60 {}
 T {vgate} 75 54 0 1 0.2 0.2 {}

@@ -149,8 +149,8 @@ The first circuit departs from the plan in two places, and the table says where.
    * - CR-8
      - moderate
      - bias_gm measured against a 3 x 6 um resistor rather than R_B's segments.
-     - Open.
-     - bias_gm, pending.
+     - R_B moved into chaos_core beside RS, and bias_gm reads it as the voltage on rb over the current in its eight 1.41 x 1.45 um segments, the segment that RS uses.
+     - The bias_gm bench (gm_rb, rb_kohm), at the three corners and in make crossings.
    * - CR-9
      - moderate
      - The leaf cells were generated from a private device list and had no wires.

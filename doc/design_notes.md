@@ -105,6 +105,25 @@ The core at fast_hot became chaotic (chaos bench, `signoff sim signoff/driftchao
 
 Its lower scroll still held it longer than the upper one. The plain unit's gm rises with its input when the PMOS is 2.5 times the NMOS width (246 uS at -100 mV against 323 uS at +100 mV for a half unit at tt), so the copies are stronger on one side. With every unit's PMOS 3.5 times the NMOS width, the integrator's gm deviation fell to 4.8%, 20.1% and 7.7% (tt, slow_cold, fast_hot), a rose to 0.43 to 0.48, and the ones fraction moved to 0.435, 0.585 and 0.215 at the three corners. The fast_hot figure is still out of band, and the cause we take forward is the low a with a leak of 0.038 there, where the orbit is still partly held by saturation.
 
+## R_B moved into chaos_core
+
+a is set by the ratio of RS to R_B, so the two must sit in one interleaved array of res_high_po segments. R_B was drawn inside bias_cgm, apart from RS, and bias_gm checked the bias against a 3 x 6 um copy of it rather than the 1.41 x 1.45 um segment (CR-8). The eight R_B segments now sit in chaos_core beside RS, and bias_cgm brings the top of R_B out on its new pin rb. Block benches without a core (bias_gm, bias_start) hang the same eight segments on rb as a fixture. The sorted device lines of bias_cgm and R_B are the same as before, with rb_top renamed rb.
+
+bias_start, integrator, core_a and sign_vi read exactly what they read before (`signoff sim signoff/driftchaos.toml BENCH --corner tt --samples 0`, schematic). Two benches moved, because the element order changed:
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| vm_start | settle_ns | 134.2 | 159.6 |
+| vm_start | vm_ripple_mv | 19.4 | 21.1 |
+| rail_loop | phase_margin_deg | 75.3 | 76.0 |
+| rail_loop | unity_mhz | 81.9 | 86.5 |
+
+vm_start runs the chaotic core, which is sensitive to rounding. Swapping two instance lines of the old deck alone moved its ripple to 21.2 mV. The rail_loop deck does not hold the core's states, so its operating point may settle on either side of the sign. Before the move x sat at 0.597 V, and after it at 0.793 V, with the bias nodes equal to seven digits.
+
+bias_gm now divides the voltage on rb by the current in the eight segments. gm_rb reads 0.456, 0.452 and 0.450 at tt, slow_cold and fast_hot, against 0.464, 0.458 and 0.458 with the copy, which read R_B 1.7% high (4.979 against 4.895 kOhm at tt). The command was `signoff sim signoff/driftchaos.toml bias_gm --corner tt,slow_cold,fast_hot --samples 0` on the schematic.
+
+vm_replica is now drawn in xschem, with its devices in the order of the old device list. Its netlist matches the generated one line for line, so vm_start and rail_loop read the same figures before and after the drawing.
+
 ## CPU time with the chaotic corners
 
 Now that every corner is chaotic, the chaos runs take more time steps. One chaos run at tt took 250 s of user CPU including its post step (`make plots` timed with /usr/bin/time, one ngspice thread), against 165 s for the first circuit, and the spec group of a full `signoff run` took 1065 s of wall time on 8 cores, against 502 s.
