@@ -8,16 +8,17 @@ SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
 DRAWN := bias_cgm sa_comp vu_ref
 CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(filter-out $(DRAWN),$(LEAVES))))
-NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES) $(SUBCELLS)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 VENV := $(BUILD)/venv
 VENV_BASE ?= /usr/bin/python3
 CHAOS_RAW := $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw
 PLOTS := $(BUILD)/plots
 
-.PHONY: all sch check-sch netlist test signoff clean venv chaos-typical plots crossings
+.PHONY: all sch check-sch netlist layout layout-plot test signoff clean venv chaos-typical plots crossings
 
-all: check-sch netlist rtl
+all: check-sch netlist rtl layout
 
 include mk/rtl.mk
 
@@ -37,6 +38,20 @@ $(BUILD)/xschem/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells; set top_is_subckt 1; set undo_type memory" \
 	  -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# chaos_core drawn by its Magic script; the GDS is what signoff extracts.
+# Magic exits 0 after a Tcl error, so the GDS itself is the proof of a run.
+layout: $(BUILD)/layout/chaos_core.gds
+
+$(BUILD)/layout/chaos_core.gds: layout/chaos_core.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chaos_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep -q "^chaos_core:" $(BUILD)/layout/magic.log && [ -f $@ ] || { tail -20 $(BUILD)/layout/magic.log; rm -f $@; exit 1; }
+	@grep "^chaos_core:" $(BUILD)/layout/magic.log
+
+# The layout picture in doc/plots, drawn by KLayout from the GDS
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/chaos_core_plot.py $(BUILD)/layout/chaos_core.gds doc/plots/chaos_core_layout.png
 
 # Post steps run as python3 from PATH, so the venv goes first
 test: all venv

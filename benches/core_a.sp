@@ -23,7 +23,7 @@ rx x_source x 100
 * The probe reads the net current that the core sends into the replica's vm
 vvm vm vm_link 0
 rvm_link vm_link core_vm 1m
-xcore vdd 0 vgm nref pref core_vm vs z y x chaos_core
+xcore vdd 0 vgm nref pref core_rb core_vm vs z y x chaos_core
 
 * Holds for vs and the core's vm, open in the running circuit. Closed, with
 * the link to the replica open, they read the current a state sends into vs.

@@ -6,7 +6,7 @@ ven en 0 {vdd}
 xbias vdd 0 en nbias pbias bias_cgm
 xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vgate vm_replica
-xcore vdd 0 vgm nref pref vm vs z y x chaos_core
+xcore vdd 0 vgm nref pref core_rb vm vs z y x chaos_core
 
 * DC closes through the inductor, AC is injected at the pass gate
 lbreak vctl vgate 1g

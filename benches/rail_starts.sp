@@ -8,49 +8,49 @@ ren1 en_drive en1 1k
 xbias1 vdd 0 en1 nbias1 pbias1 bias_cgm
 xref1 vdd 0 en1 pref1 nref1 vu_ref
 xrail1 vdd 0 en1 nbias1 pbias1 vgm1 vm1 vctl1 vctl1 vm_replica
-xcore1 vdd 0 vgm1 nref1 pref1 vm1 vs1 z1 y1 x1 chaos_core
+xcore1 vdd 0 vgm1 nref1 pref1 core_rb1 vm1 vs1 z1 y1 x1 chaos_core
 
 ren2 en_drive en2 1k
 xbias2 vdd 0 en2 nbias2 pbias2 bias_cgm
 xref2 vdd 0 en2 pref2 nref2 vu_ref
 xrail2 vdd 0 en2 nbias2 pbias2 vgm2 vm2 vctl2 vctl2 vm_replica
-xcore2 vdd 0 vgm2 nref2 pref2 vm2 vs2 z2 y2 x2 chaos_core
+xcore2 vdd 0 vgm2 nref2 pref2 core_rb2 vm2 vs2 z2 y2 x2 chaos_core
 
 ren3 en_drive en3 1k
 xbias3 vdd 0 en3 nbias3 pbias3 bias_cgm
 xref3 vdd 0 en3 pref3 nref3 vu_ref
 xrail3 vdd 0 en3 nbias3 pbias3 vgm3 vm3 vctl3 vctl3 vm_replica
-xcore3 vdd 0 vgm3 nref3 pref3 vm3 vs3 z3 y3 x3 chaos_core
+xcore3 vdd 0 vgm3 nref3 pref3 core_rb3 vm3 vs3 z3 y3 x3 chaos_core
 
 ren4 en_drive en4 1k
 xbias4 vdd 0 en4 nbias4 pbias4 bias_cgm
 xref4 vdd 0 en4 pref4 nref4 vu_ref
 xrail4 vdd 0 en4 nbias4 pbias4 vgm4 vm4 vctl4 vctl4 vm_replica
-xcore4 vdd 0 vgm4 nref4 pref4 vm4 vs4 z4 y4 x4 chaos_core
+xcore4 vdd 0 vgm4 nref4 pref4 core_rb4 vm4 vs4 z4 y4 x4 chaos_core
 
 ren5 en_drive en5 1k
 xbias5 vdd 0 en5 nbias5 pbias5 bias_cgm
 xref5 vdd 0 en5 pref5 nref5 vu_ref
 xrail5 vdd 0 en5 nbias5 pbias5 vgm5 vm5 vctl5 vctl5 vm_replica
-xcore5 vdd 0 vgm5 nref5 pref5 vm5 vs5 z5 y5 x5 chaos_core
+xcore5 vdd 0 vgm5 nref5 pref5 core_rb5 vm5 vs5 z5 y5 x5 chaos_core
 
 ren6 en_drive en6 1k
 xbias6 vdd 0 en6 nbias6 pbias6 bias_cgm
 xref6 vdd 0 en6 pref6 nref6 vu_ref
 xrail6 vdd 0 en6 nbias6 pbias6 vgm6 vm6 vctl6 vctl6 vm_replica
-xcore6 vdd 0 vgm6 nref6 pref6 vm6 vs6 z6 y6 x6 chaos_core
+xcore6 vdd 0 vgm6 nref6 pref6 core_rb6 vm6 vs6 z6 y6 x6 chaos_core
 
 ren7 en_drive en7 1k
 xbias7 vdd 0 en7 nbias7 pbias7 bias_cgm
 xref7 vdd 0 en7 pref7 nref7 vu_ref
 xrail7 vdd 0 en7 nbias7 pbias7 vgm7 vm7 vctl7 vctl7 vm_replica
-xcore7 vdd 0 vgm7 nref7 pref7 vm7 vs7 z7 y7 x7 chaos_core
+xcore7 vdd 0 vgm7 nref7 pref7 core_rb7 vm7 vs7 z7 y7 x7 chaos_core
 
 ren8 en_drive en8 1k
 xbias8 vdd 0 en8 nbias8 pbias8 bias_cgm
 xref8 vdd 0 en8 pref8 nref8 vu_ref
 xrail8 vdd 0 en8 nbias8 pbias8 vgm8 vm8 vctl8 vctl8 vm_replica
-xcore8 vdd 0 vgm8 nref8 pref8 vm8 vs8 z8 y8 x8 chaos_core
+xcore8 vdd 0 vgm8 nref8 pref8 core_rb8 vm8 vs8 z8 y8 x8 chaos_core
 
 * Start k - 1 in binary gives z, y and x, a one putting that state on vgm
 .param vhigh=1.4

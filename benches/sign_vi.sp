@@ -1,5 +1,8 @@
-sign_vi DC transfer: current swing, transition width, asymmetry and trip
+sign_vi DC transfer, schematic: current swing, transition width, asymmetry and trip
 .option reltol=1e-6
+
+* The cell's own schematic netlist, since the core is simulated flat from its layout
+.include ../build/xschem/sign_vi.spice
 
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
@@ -10,7 +13,7 @@ xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
 * The core is the rail's load. Its states sit at vm and its vm return goes
 * into a copy, so that its many DC solutions leave the replica's vm alone.
-xcore vdd 0 vgm nref pref core_vm core_vs core_vm core_vm core_vm chaos_core
+xcore vdd 0 vgm nref pref core_rb core_vm core_vs core_vm core_vm core_vm chaos_core
 ecore core_vm_source 0 vm 0 1
 vcore core_vm_source core_vm 0
 

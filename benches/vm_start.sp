@@ -8,7 +8,7 @@ xbias vdd 0 en nbias pbias bias_cgm
 xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 * the core is the rail's load, as in the whole circuit
-xcore vdd 0 vgm nref pref vm vs z y x chaos_core
+xcore vdd 0 vgm nref pref core_rb vm vs z y x chaos_core
 
 .control
 set num_threads=1

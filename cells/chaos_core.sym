@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
-T {@symname} -60 105 0 0 0.3 0.3 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -20 -80 120 {}
+L 4 80 -20 80 120 {}
+T {@symname} -60 125 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
@@ -28,6 +28,9 @@ T {nref} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=pref dir=inout}
 L 7 -100 80 -80 80 {}
 T {pref} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=rb dir=inout}
+L 7 -100 100 -80 100 {}
+T {rb} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vm dir=inout}
 L 7 100 0 80 0 {}
 T {vm} 75 -6 0 1 0.2 0.2 {}

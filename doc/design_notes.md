@@ -108,3 +108,42 @@ Its lower scroll still held it longer than the upper one. The plain unit's gm ri
 ## CPU time with the chaotic corners
 
 Now that every corner is chaotic, the chaos runs take more time steps. One chaos run at tt took 250 s of user CPU including its post step (`make plots` timed with /usr/bin/time, one ngspice thread), against 165 s for the first circuit, and the spec group of a full `signoff run` took 1065 s of wall time on 8 cores, against 502 s.
+
+## Layout of chaos_core
+
+The core is drawn by layout/chaos_core.tcl in Magic (`make layout`, into build/layout) and signed off by signoff/chaos_core.toml. Every MOSFET is one finger from the kit's generator with its own guard ring. The transistors stand in two rows, PMOS over NMOS, with one metal 2 track per net in a channel above, between and below the rows and metal 1 straps up and down to them. The units of each integrator are mirrored about the full unit (pos, inv, ic, load, neg). RS is interleaved with the eight segments of R_B (pattern d b s b b b s b b b s b d for three RS segments, d a dummy on vss), and each state cap is four 16 um units in a common-centroid array inside a ring of dummy units on vss. The array's pattern keeps each state's units in neighbouring pairs joined on metal 4, so that the metal 5 wires leave the array over their own units or over dummies only. The picture is doc/plots/chaos_core_layout.png (`make layout-plot`).
+
+The core measures 147.6 x 147.6 um. DRC (KLayout and Magic) and LVS are clean, with 62 devices and 11 ports matched (`signoff run signoff/chaos_core.toml`).
+
+## Failures met while drawing the core
+
+The kit's device generators always draw at the origin of the edit cell, so the first script piled every transistor on top of the first one (0 devices in the layout, per LVS). Each size now gets its own cell, placed as an instance. The generator also centres the whole device, guard ring included, so the gate sits off the cell's origin by up to 0.18 um, and the ring comes 0.36 um closer to the diffusion on the side without a gate contact. We read the gate's centre back from the saved cell, and place the bulk contacts from there. Before that, the contacts missed the ring and every PMOS well floated (LVS, wells with 5 and 3 bodies and no port).
+
+Magic loaded the cell files of the previous run from build/layout and added a second set of instances, 0.18 um apart, so that LVS read W = 14.18 um for a 14 um device. The script now deletes its old cells before it draws.
+
+With a separate well around each PMOS ring, 20 well gaps of 0.14 um broke the 1.27 um well spacing. Each PMOS group (on vgm, on vdd) now gets one well that covers all its rings.
+
+The first cap array ran three metal 5 wires down each column, over the plates of the other two states. The extraction then held 23 to 38 fF between states (z to y 38 fF). The paired pattern brought that to 8 to 11 fF.
+
+## Extracted core at tt
+
+Figures of one chaos run on the extracted core (`signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0`, chaos_core extracted with C only, the other blocks from their schematics), against the schematic figures of the README:
+
+| Netlist | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
+|---|---|---|---|---|---|
+| schematic | 6.3 | 18.8 | 0.435 | 23 | 198 |
+| extracted, first cap array | 73.2 | 20.4 | 0.47 | 27 | 200 |
+| extracted, paired cap array | 73.6 | 21.3 | 0.47 | 28 | 199 |
+| extracted, paired cap array, tracks 0.3 um wide at 1.0 um pitch | 24.7 | 20.4 | 0.49 | 30 | 198 |
+
+The extracted core runs on a near-periodic orbit at tt. Two probes on copies of the extracted deck (edited cells.spice, run with ngspice and benches/chaos_post.py, paired array) show how close the present core sits to that window: with every wiring capacitor removed the line was 63.6%, and with only the wiring capacitors on vs and vm removed it was 5.1% (centroid 17.8 MHz, ones 0.46). Widening the space between tracks from 0.4 to 0.7 um then took the wiring on vs from 91 to 84 fF and between vs and z from 11.9 to 9.2 fF, and the line fell to 24.7%, still above the specification's 10%. vs and vm each carry 84 to 90 fF of wiring, 6 to 9 fF of it to z or y. We take the cause to be the core's low a (0.43 to 0.48 against 0.78, see effective_a), which leaves its attractor held by saturation and sensitive to the lag at vs. The layout can lower that lag, but it cannot move the core away from the window.
+
+The state nodes gain 0.15 to 0.29 pF from the layout (core_caps bench, AC current into each state with the others held, `signoff sim signoff/chaos_core.toml core_caps`). About 90 fF of that on each state is an artefact: Magic extracts 23.5 fF between the top plate's metal 4 and the bottom plate's metal 3 inside every 16 um MIM unit, on top of the kit's MIM model (one unit extracted alone in Magic).
+
+| Corner | C z, y, x (pF), schematic | C z, y, x (pF), extracted | Spread, schematic | Spread, extracted |
+|---|---|---|---|---|
+| tt | 2.23, 2.13, 2.23 | 2.49, 2.28, 2.51 | 4.9% | 9.6% |
+| slow_cold | 2.43, 2.36, 2.46 | 2.69, 2.53, 2.77 | 4.2% | 9.0% |
+| fast_hot | 2.03, 1.89, 2.01 | 2.29, 2.03, 2.28 | 7.1% | 11.5% |
+
+y is the lightest node in both netlists. z and x each have two pairs of units in the array, so each leaves it twice and along a longer bus, and x also runs to the sign inverter. The spread is the core's state_cap_spread row, held to the 3% within which the three weights must match, and it stays open.
