@@ -1,5 +1,8 @@
-integrator unit: gm, DC gain, linearity, current limit and state copies
+integrator unit, schematic: gm, DC gain, linearity, current limit and state copies
 .option reltol=1e-6
+
+* The unit's own schematic netlist, since the core is simulated flat from its layout
+.include ../build/xschem/integrator.spice
 
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}

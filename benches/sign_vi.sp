@@ -1,5 +1,8 @@
-sign_vi DC transfer: current swing, transition width, asymmetry and trip
+sign_vi DC transfer, schematic: current swing, transition width, asymmetry and trip
 .option reltol=1e-6
+
+* The cell's own schematic netlist, since the core is simulated flat from its layout
+.include ../build/xschem/sign_vi.spice
 
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
