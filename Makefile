@@ -6,9 +6,10 @@ PYTHON ?= python3
 BUILD := build
 SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
-DRAWN := bias_cgm sa_comp vu_ref
-CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(filter-out $(DRAWN),$(LEAVES))))
-NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
+DRAWN := bias_cgm sa_comp vu_ref sign_vi
+CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(filter-out $(DRAWN),$(SUBCELLS) $(LEAVES))))
+# Drawn subcells get a netlist of their own as well, so a drawing error fails make
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES) $(filter $(DRAWN),$(SUBCELLS))))
 
 VENV := $(BUILD)/venv
 VENV_BASE ?= /usr/bin/python3

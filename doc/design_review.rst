@@ -144,8 +144,8 @@ The first circuit departs from the plan in two places, and the table says where.
    * - CR-7
      - moderate
      - The sign twin's error reaches 18 to 49% during the transition (11 to 46% with the sign current from vu_ref).
-     - Open.
-     - sign_vi, pending.
+     - mp_ref is driven from its own two-stage path (r1, r2), whose low phase overlaps that of s2, so one side of the pair always conducts and the tail stays below 1.01 V. The twin error is now 1.0, 2.2 and 1.1% at tt, slow_cold and fast_hot.
+     - sign_vi prints twin_pct at every corner.
    * - CR-8
      - moderate
      - bias_gm measured against a 3 x 6 um resistor rather than R_B's segments.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "schgen.py"
-CELLS = ["integrator", "sign_vi", "vm_replica", "chaos_core"]
+CELLS = ["integrator", "vm_replica", "chaos_core"]
 
 
 def run(*arguments, cwd=ROOT):

@@ -108,3 +108,30 @@ Its lower scroll still held it longer than the upper one. The plain unit's gm ri
 ## CPU time with the chaotic corners
 
 Now that every corner is chaotic, the chaos runs take more time steps. One chaos run at tt took 250 s of user CPU including its post step (`make plots` timed with /usr/bin/time, one ngspice thread), against 165 s for the first circuit, and the spec group of a full `signoff run` took 1065 s of wall time on 8 cores, against 502 s.
+
+## Sign twin through the transition
+
+The twin sp lost up to 18%, 45% and 10.5% of Is against sn while x crossed its trip (sign_vi bench, `signoff sim signoff/driftchaos.toml sign_vi --corner tt,slow_cold,fast_hot --samples 0`, twin_pct at tt, slow_cold and fast_hot, schematic). A DC sweep of a scratch copy of the bench's deck, with the tail and both gates saved, shows why. mp_ref was driven from s1, which has only the first inverter's gain of about 35, so for the first 10 mV above the trip s1 stays between 0.35 and 0.7 V while s2 is already high. mp_ref then carries all of 2 Is with its gate near vm, and the tail sits at s1 plus about 0.75 V, 1.42 V at tt and 1.52 V at slow_cold, where the supply is 1.71 V. The tail mirror is left 0.2 to 0.4 V and delivers 9 to 22% less than at the 0.9 V the sinks were balanced at. Even in saturation the mirror loses about 1% for each 0.1 V that the tail rises (6 uA/V on 65 uA at tt), so the tail has to stay within about 0.15 V of 0.9 V to meet 5%.
+
+Attempt 1 drove mp_ref from a third quarter-unit inverter after s2, so that both gates swing from rail to rail. That narrows the range of x over which the tail is high, but at the crossover both gates still sit at that inverter's trip, near vm. The tail still reached 1.42 V (tt) and 1.52 V (slow_cold), and twin_pct on a 5 uV sweep was 18.1%, 44.7% and 10.5%.
+
+Attempt 2 lowered the crossover itself. The third inverter got a four times wider NMOS, and the pair's n-well was tied to the tail to remove the body effect. The trip fell only to about 0.62 V, since the LVT NMOS threshold of about 0.45 V bounds it from below, and the tail still reached 1.29 V and 1.43 V. twin_pct was 10.2%, 24.2% and 5.7%, and the well tie moved Delta to 1.009 to 1.011, away from the sink balance. Not adopted.
+
+Attempt 3, adopted, removes the crossover instead. mp_steer is still driven by s2, one stage after s1, and mp_ref is now driven by r2, two stages after s1 (r1, then r2). s2's stage has a third of the quarter unit's PMOS and trips below r1, so the two drives overlap low. As x rises, r2 has fallen before s2 leaves ground, and as x falls, s2 reaches ground before r2 rises. Both gates sit within about 0.1 V of ground while the current changes sides, so the tail stays between 0.80 and 1.01 V at every corner. Both drivers pull down hard and pull up weakly, which keeps the overlap in a transient as well. Nothing was added on x, and s1 now carries 3.35 um2 of gate instead of 10.25 um2.
+
+| Figure (sign_vi bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| twin_pct before | 18.1 | 44.9 | 10.5 |
+| twin_pct after | 1.04 | 2.15 | 1.12 |
+| edge_mv before | 0.33 | 0.30 | 1.17 |
+| edge_mv after | 1.16 | 0.63 | 2.43 |
+| delta after | 0.998 | 0.989 | 0.994 |
+| trip_mv after | -0.42 | -0.50 | -0.43 |
+
+The same bench at the four corner crossings (`signoff sim crossings/driftchaos_crossings.toml sign_vi --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high --samples 0`) read twin_pct of 0.68 to 1.53% and edge_mv of at most 1.86.
+
+The overlap costs transition width, because s2 leaves ground slowly. With a 0.7 um PMOS in s2's stage the twin error was 0.7 to 1.6%, but edge_mv was 3.7 at fast_hot, so we kept 1.2 um. In a transient where x ramps by 100 mV in 5 ns (scratch deck, tt), the net charge that the twin error leaves in vm per crossing fell from -5.6 and -11.0 fC (rising and falling x) to -1.6 and -0.2 fC. The delay from x crossing its trip to sn crossing zero stayed at 1.5 to 1.9 ns at tt. That delay is mostly the first inverter's own pole, its gain of 35 times its output capacitance over gm, and it is about half a tau.
+
+With mismatch on (scratch decks with MC_MM_SWITCH=1, seeds 2 to 9, fast_hot and slow_cold), the transition added at most 1.3% of Is to the twin error. The rest of the error is static, from the mismatch of the tail and the sinks, and reached 12.6%, with Delta from 0.87 to 1.10. That spread is far outside the 2% that the budget allows Delta at 3 sigma, and it belongs to the mismatch work on the sink and tail units.
+
+At tt the vm ripple of the running core was 19.2 mV against 19.4 mV before (vm_start bench, `signoff sim signoff/driftchaos.toml vm_start --corner tt --samples 0`), so the sign twin was not the main source of that ripple.
