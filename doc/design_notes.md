@@ -135,3 +135,12 @@ The overlap costs transition width, because s2 leaves ground slowly. With a 0.7 
 With mismatch on (scratch decks with MC_MM_SWITCH=1, seeds 2 to 9, fast_hot and slow_cold), the transition added at most 1.3% of Is to the twin error. The rest of the error is static, from the mismatch of the tail and the sinks, and reached 12.6%, with Delta from 0.87 to 1.10. That spread is far outside the 2% that the budget allows Delta at 3 sigma, and it belongs to the mismatch work on the sink and tail units.
 
 At tt the vm ripple of the running core was 19.2 mV against 19.4 mV before (vm_start bench, `signoff sim signoff/driftchaos.toml vm_start --corner tt --samples 0`), so the sign twin was not the main source of that ripple.
+
+The core still runs chaotic at tt with the new cell (chaos bench, `signoff sim signoff/driftchaos.toml chaos --corner tt --samples 0`, schematic). The same deck with the old cell put back in a scratch copy gives the comparison.
+
+| Cell | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
+|---|---|---|---|---|---|
+| old sign_vi | 4.8 | 18.5 | 0.405 | 22 | 197 |
+| new sign_vi | 3.0 | 18.2 | 0.385 | 29 | 199 |
+
+The ones fraction of a 200-bit window moves by a few hundredths from any small change to the core, so the new 0.385, close to the 0.38 limit, says little about the sign cell itself. It stays pending for its own reasons.
