@@ -6,8 +6,9 @@ PYTHON ?= python3
 BUILD := build
 SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
-DRAWN := bias_cgm vm_replica sa_comp vu_ref
-CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(SUBCELLS) $(filter-out $(DRAWN),$(LEAVES))))
+DRAWN := bias_cgm vm_replica sa_comp vu_ref sign_vi
+CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(filter-out $(DRAWN),$(SUBCELLS) $(LEAVES))))
+# Subcells get a netlist of their own as well, for their block benches
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES) $(SUBCELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "schgen.py"
-CELLS = ["integrator", "sign_vi", "chaos_core"]
+CELLS = ["integrator", "chaos_core"]
 
 
 def run(*arguments, cwd=ROOT):
