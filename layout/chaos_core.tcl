@@ -137,9 +137,11 @@ gap $block_gap
 integrator y x xb vs vm
 gap $block_gap
 
-links {x s1 s2 pref nref vs vm}
+links {x s1 s2 r1 r2 pref nref vs vm}
 column [list pfet 14 0.5 s1 x vgm vgm] [list nfet 4 0.5 s1 x vss vss]
-column [list pfet 3.5 0.5 s2 s1 vgm vgm] [list nfet 1 0.5 s2 s1 vss vss]
+column [list pfet 1.2 0.5 s2 s1 vgm vgm] [list nfet 1 0.5 s2 s1 vss vss]
+column [list pfet 3.5 0.5 r1 s1 vgm vgm] [list nfet 1 0.5 r1 s1 vss vss]
+column [list pfet 1.75 0.5 r2 r1 vgm vgm] [list nfet 2 0.5 r2 r1 vss vss]
 # The tail group sits in its own well on vdd, a well spacing away
 gap 2.0
 # Sinks sit under the tails, shifted so that the two gate straps pass
@@ -152,7 +154,7 @@ foreach device {tail tail tail steer ref tail tail tail} {
             column [list pfet 4 1 tail pref vdd vdd] $sink 0.6
         }
         steer {column [list pfet 16 0.5 vs s2 tail vdd] ""}
-        ref {column [list pfet 16 0.5 vm s1 tail vdd] ""}
+        ref {column [list pfet 16 0.5 vm r2 tail vdd] ""}
     }
 }
 gap $block_gap
