@@ -2,12 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
 BUILD := build
 SUBCELLS := integrator sign_vi
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
-DRAWN := bias_cgm vm_replica sa_comp vu_ref sign_vi
-CELL_FILES := $(addprefix cells/,$(addsuffix .cell,$(filter-out $(DRAWN),$(SUBCELLS) $(LEAVES))))
 # Subcells get a netlist of their own as well, for their block benches
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES) $(SUBCELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,18 +14,11 @@ VENV_BASE ?= /usr/bin/python3
 CHAOS_RAW := $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw
 PLOTS := $(BUILD)/plots
 
-.PHONY: all sch check-sch netlist layout layout-plot test signoff clean venv chaos-typical plots crossings
+.PHONY: all netlist layout layout-plot test signoff clean venv chaos-typical plots crossings
 
-all: check-sch netlist rtl layout
+all: netlist rtl layout
 
 include mk/rtl.mk
-
-# Cells not yet drawn in xschem are generated from their cell files and committed
-sch:
-	$(PYTHON) tools/schgen.py $(CELL_FILES)
-
-check-sch:
-	$(PYTHON) tools/schgen.py --check $(CELL_FILES)
 
 netlist: $(NETLISTS)
 

@@ -154,5 +154,5 @@ The first circuit departs from the plan in two places, and the table says where.
    * - CR-9
      - moderate
      - The leaf cells were generated from a private device list and had no wires.
-     - sa_comp and bias_cgm are drawn in xschem as the source. The other cells are drawn once their redesign settles, so that none is drawn twice.
-     - xschem netlists every cell in make all, and the benches run on those netlists.
+     - Every leaf cell is drawn in xschem with wires, pins and the reason for each size beside its device, and is the source of its netlist. integrator and chaos_core were drawn last with the circuit unchanged, and the generator and its device lists are gone.
+     - xschem netlists every cell in make all. The drawn integrator and chaos_core netlists equal the generated ones line for line, the integrator and core_a benches read the same figures at tt, and LVS of the core layout matches the drawn schematic.

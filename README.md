@@ -142,7 +142,7 @@ This installs the Python packages into build/venv when they are missing, builds 
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols. sa_comp, bias_cgm and vu_ref are drawn by hand and are the source. integrator, sign_vi, vm_replica and chaos_core are still written as device lists (NAME.cell), from which tools/schgen.py generates their schematics, until their redesign settles |
+| cells/ | leaf cells as xschem schematics and symbols, drawn by hand and edited in xschem. Each is the source of its netlist (`make netlist`, into build/xschem) |
 | spice/ | the levels above the leaf cells, and the co-simulation wrapper of the logic |
 | rtl/ | SystemVerilog logic |
 | benches/ | ngspice decks and their Python post steps |
