@@ -202,3 +202,29 @@ The core still runs chaotic at tt with the new cell (chaos bench, `signoff sim s
 | new sign_vi | 3.0 | 18.2 | 0.385 | 29 | 199 |
 
 The ones fraction of a 200-bit window moves by a few hundredths from any small change to the core, so the new 0.385, close to the 0.38 limit, says little about the sign cell itself. It stays pending for its own reasons.
+
+## Core to budget, attempt 5: conductance cancellation, a three-unit stb load and RS of five segments
+
+This attempt started from the core with the bandgap sign current and raised a towards its budget of 0.78. Every figure comes from the schematic netlists through `signoff sim signoff/driftchaos.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` unless the text says otherwise.
+
+RS alone. With RS at five segments instead of three, core_a read the weights at tt as 0.94 (z), 0.87 (y) and 0.82 and 0.76 (x at +1 and -1 Vu), and the core locked onto one scroll at tt and fast_hot (chaos: line 82.7% and 31.0%, ones fraction 0 at both). Four segments locked at fast_hot (line 98.9%, ones 0.04). That is what the budget analysis predicts for a leak of 0.03, so the DC gain has to come first.
+
+DC gain. An integrating unit at L = 1 um (W 8/28 um, two fingers) read a DC gain of 69, 66 and 57, but it trips 45 mV below vm (integrator bench, new figure ic_offset_mv), and a PMOS of 66 um is needed to bring its trip to vm, with a gm deviation of 26% at tt. We kept the L = 0.5 um unit and cancelled most of its output conductance instead: a small unit driven from stb with its output on st is a negative conductance at st. With a cancel unit of W 0.42/1.47 um at L = 2.4 um the DC gain was 108, 156 and 56. It cannot reach 100 at fast_hot, because the unit's gm/gds falls from about 40 at slow_cold to 25 at fast_hot while the cancel unit tracks gm, so a cancellation sized for fast_hot would make st's conductance negative at slow_cold.
+
+Weak x weight. core_a read x 15 to 27% below z, most at fast_hot with x below vm. A DC sweep of x in a copy of the core_a deck at fast_hot, with probes on each output, showed the inverter that makes stb losing gain as its output rises: -0.98 at vm, -0.85 with x 100 mV below vm and -0.59 at 200 mV below. The inverter and its diode load each swing as far as the state does, and the inverter's PMOS runs out of drain voltage on the 1.25 V rail. We made the diode load and the +gc copy three half units each, so stb swings a third of the state and the copy keeps its gain. The inverter is 4% wide to make up for the load's own output conductance, and the cancel unit is L = 0.8 um because it sees a third of the swing. The gain from x to the copy's current then fell only 6% at 100 mV below vm at fast_hot, which is the half unit's own gm there.
+
+| Variant | Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | power_mw |
+|---|---|---|---|---|---|---|
+| RS 4, cancel L 2.4 um | tt | 3.5 | 18.1 | 0.365 | 26 | 1.22 |
+| RS 4, cancel L 2.4 um | fast_hot | 23.5 | 54.8 | 0.03 | 7 | 1.86 |
+| RS 4, three-unit stb load | tt | 99.8 | 40.0 | 0.59 | 80 | 2.17 |
+| RS 4, three-unit stb load | slow_cold | 99.0 | 26.8 | 0.57 | 53 | 1.58 |
+| RS 4, three-unit stb load | fast_hot | 2.3 | 23.7 | 0.44 | 44 | 2.48 |
+| RS 5, three-unit stb load | tt | 5.3 | 18.4 | 0.52 | 24 | 1.56 |
+| RS 5, three-unit stb load | slow_cold | 99.3 | 29.5 | 0.575 | 58 | 1.53 |
+| RS 5, three-unit stb load | fast_hot | 5.0 | 20.7 | 0.475 | 36 | 2.48 |
+
+With RS of five segments and the three-unit load, the integrator read a DC gain of 108, 140 and 55, gm deviation 5.6%, 26.2% and 8.1%, and tau 3.3, 5.2 and 2.5 ns (tt, slow_cold, fast_hot). core_a read the weights as z 0.81, y 0.76, x 0.73 and 0.68 at tt, z 0.71, y 0.66 to 0.68, x 0.67 to 0.71 at slow_cold, and z 0.78, y 0.74, x 0.63 to 0.68 at fast_hot. The core is chaotic with a balanced ones fraction at tt and fast_hot, but at slow_cold it runs on a periodic orbit around both scrolls. There the units carry the least gm (tau 5.2 ns, Vu about 126 mV), so a is lowest and the orbit reaches furthest into the units' nonlinear range. A gm servo that holds gc RS at every corner is the fix this points to.
+
+Extracted, the attempt fared worse. The layout grew to 200 x 150 um with the extra units, and vs carried 119 fF of wiring on top of its gate and drain loads, so the pole of RS (five segments, about 3 kOhm) at vs was near 0.75 ns, about 0.23 tau. The chaos bench on the extracted core (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`) read a line of 62.1% at tt and 99.0% at slow_cold, and 3.7% at fast_hot (ones fraction 0.50, 0.595 and 0.58). On the schematic, 16 mismatch samples at tt (`--corner tt --samples 16`) gave a ones fraction from 0.02 to 0.96, 4 of them in band, as before. A lead resistor in series with the z cap (res_high_po W 1.41 L 0.5 um) turned tt into a 251 MHz oscillation. The attempt was not adopted. The core that was kept runs at a of 0.43 to 0.48 with RS of three segments, and with the new sign cell its extracted form is chaotic at all three corners (see the README's results).
+
