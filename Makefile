@@ -44,14 +44,23 @@ $(BUILD)/layout/chaos_core.gds: layout/chaos_core.tcl
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/chaos_core_plot.py $(BUILD)/layout/chaos_core.gds doc/plots/chaos_core_layout.png
 
-# Post steps run as python3 from PATH, so the venv goes first
+# Every configuration in signoff/ runs, the drawn core first since it is short.
+# Post steps run as python3 from PATH, so the venv goes first.
+CONFIGS := signoff/chaos_core.toml signoff/driftchaos.toml
+
 test: all venv
 	$(VENV)/bin/python -m pytest -q tests
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/driftchaos.toml
-	@echo "signoff/pending:"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
-signoff: all
-	signoff run signoff/driftchaos.toml
+signoff: all venv
+	@status=0; for config in $(CONFIGS); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # Python packages of requirements.txt, in the same venv that .ci/run makes
 venv: $(VENV)/.installed
