@@ -104,8 +104,8 @@ The first circuit departs from the plan in two places, and the table says where.
    * - SR-2
      - serious
      - The rows that the specification sets on the extracted core would be run on the schematic core.
-     - Not built yet. Once chaos_core is drawn, the chaos and agree benches must load its extracted netlist at every corner and fail if it is missing or older than the layout.
-     - Not covered yet, listed in signoff/pending.
+     - chaos_core is drawn by its Magic script (make layout), and the models configuration gives it its layout key, so every bench that loads chaos_core, the chaos bench at every corner among them, simulates the C-only netlist that signoff extracts from the layout in the same run. make rebuilds the layout whenever its script changes. The agree bench belongs to the model and is not built yet.
+     - The chaos bench at the three corners and in the 16 mismatch samples, on the extracted core. signoff/chaos_core.toml checks DRC, LVS and the extraction, and its planted fault (a cap unit moved from z to x) must fail LVS. model_agreement stays pending with the model.
    * - SR-3
      - serious
      - A short EN low pulse between two falling edges was missed by the synchroniser, and bits from a restarting core were strobed as valid.
