@@ -1,4 +1,4 @@
-chaos_core effective a and net signal current into vm, states driven
+chaos_core weights, Vu and net signal current into vm, states driven
 .option reltol=1e-6
 
 vvdd vdd 0 {vdd}
@@ -37,10 +37,10 @@ set num_threads=1
 set states = ( z y x )
 set signs = ( 1 -1 1 )
 set a_values = ( )
+set a_names = ( )
 set vm_shares = ( )
 
-* Equilibria at x = vm +- 100 mV (one Vu), z and y at vm. Two passes put the
-* states on vm as the core's own current moves it.
+* Vu on each side: with z and y at vm, the x at which vs returns to vm
 foreach side 1 -1
   foreach pass 1 2
     op
@@ -50,62 +50,129 @@ foreach side 1 -1
     alter vy dc=$&vm_now
     alter vx dc=$&x_now
   end
-  op
-  let vs_now = v(vs)
-  let vm_now = v(core_vm)
-  alter vvs_hold dc=$&vs_now
-  alter vvm_hold dc=$&vm_now
-
-  * Step each state by +-2 mV, the others held
-  foreach k 1 2 3
-    set state = $states[$k]
-    set sign = $signs[$k]
-    dc vd$state -2m 2m 2m
-    let step = v($state)[2] - v($state)[0]
-    let a_state = $sign*(v(vs)[2] - v(vs)[0])/step
-    let into_vm = (i(vvm)[0] - i(vvm)[2])/step
-    set a_state = "$&a_state"
-    set into_vm = "$&into_vm"
-
-    alter rvm_link 1e12
-    alter rvs_hold 1m
-    alter rvm_hold 1m
-    dc vd$state -2m 2m 2m
-    let into_vs = (i(vvs_hold)[2] - i(vvs_hold)[0])/(v($state)[2] - v($state)[0])
-    let vm_share = 100*abs($into_vm/into_vs)
-    alter rvm_link 1m
-    alter rvs_hold 1e12
-    alter rvm_hold 1e12
-
-    set a_values = ( $a_values $a_state )
-    set vm_shares = ( $vm_shares $&vm_share )
-    echo "x side $side, state $state: a $a_state, vm share $&vm_share %"
+  dc vdx -60m 60m 0.5m
+  let x_rel = v(x) - v(core_vm)
+  let vs_rel = v(vs) - v(core_vm)
+  let x_cross = 0
+  meas dc x_cross find x_rel when vs_rel=0
+  let vu_side = $side*x_cross
+  if vu_side < 0.03
+    echo "error: no equilibrium of x found on side $side"
+    let vu_side = 1
+  end
+  if $side > 0
+    set vu_plus = "$&vu_side"
+  else
+    set vu_minus = "$&vu_side"
   end
 end
 
-* Worst of the six steps, a taken by its distance from 0.8
+* Each state stepped by +-2 mV at 1 and 2 Vu from vm on both sides, the
+* others at the equilibrium (z and y at vm, x at one Vu on the same side).
+* Two passes put the states where the core's own current has moved vm.
+foreach level 1 2
+  foreach side 1 -1
+    if $side > 0
+      set vu = $vu_plus
+      set tag = _plus$level
+    else
+      set vu = $vu_minus
+      set tag = _minus$level
+    end
+    foreach k 1 2 3
+      set state = $states[$k]
+      set sign = $signs[$k]
+      foreach pass 1 2
+        op
+        let vm_now = v(vm)
+        let x_now = vm_now + $side*$vu
+        let state_now = vm_now + $side*$level*$vu
+        alter vz dc=$&vm_now
+        alter vy dc=$&vm_now
+        alter vx dc=$&x_now
+        alter v$state dc=$&state_now
+      end
+      op
+      let vs_now = v(vs)
+      let vm_now = v(core_vm)
+      alter vvs_hold dc=$&vs_now
+      alter vvm_hold dc=$&vm_now
+
+      dc vd$state -2m 2m 2m
+      let step = v($state)[2] - v($state)[0]
+      let a_state = $sign*(v(vs)[2] - v(vs)[0])/step
+      let into_vm = (i(vvm)[0] - i(vvm)[2])/step
+      set a_state = "$&a_state"
+      set into_vm = "$&into_vm"
+
+      alter rvm_link 1e12
+      alter rvs_hold 1m
+      alter rvm_hold 1m
+      dc vd$state -2m 2m 2m
+      let into_vs = (i(vvs_hold)[2] - i(vvs_hold)[0])/(v($state)[2] - v($state)[0])
+      let vm_share = 100*abs($into_vm/into_vs)
+      alter rvm_link 1m
+      alter rvs_hold 1e12
+      alter rvm_hold 1e12
+
+      set a_values = ( $a_values $a_state )
+      set a_names = ( $a_names a_$state$tag )
+      set vm_shares = ( $vm_shares $&vm_share )
+    end
+  end
+end
+
+* Figures. a_eff is the weight farthest from 0.782, the middle of the
+* budget's 0.744 to 0.82, so it leaves that band first.
 op
 let a_eff = -1
 let a_error = -1
-let vm_error_pct = -1
+let a_low = 1e3
+let a_high = -1e3
+let a_sum = 0
 let count = 0
 foreach a $a_values
-  if abs($a - 0.8) > a_error
-    let a_error = abs($a - 0.8)
+  if abs($a - 0.782) > a_error
+    let a_error = abs($a - 0.782)
     let a_eff = $a
   end
+  if $a < a_low
+    let a_low = $a
+  end
+  if $a > a_high
+    let a_high = $a
+  end
+  let a_sum = a_sum + $a
   let count = count + 1
 end
+let weight_spread_pct = 100*(a_high - a_low)/(a_sum/count)
+let vm_error_pct = -1
 foreach share $vm_shares
   if $share > vm_error_pct
     let vm_error_pct = $share
   end
 end
-if count <> 6
-  echo "error: $&count of 6 state steps ran"
+if count <> 12
+  echo "error: $&count of 12 state steps ran"
   let a_eff = -1
+  let weight_spread_pct = 1e3
   let vm_error_pct = 1e3
 end
-print a_eff vm_error_pct
+
+let index = 1
+foreach name $a_names
+  let $name = $a_values[$&index]
+  print $name
+  let index = index + 1
+end
+
+let vu_plus_mv = 1e3*$vu_plus
+let vu_minus_mv = 1e3*$vu_minus
+let vu_mv = vu_plus_mv
+if abs(vu_minus_mv - 100) > abs(vu_plus_mv - 100)
+  let vu_mv = vu_minus_mv
+end
+print a_eff weight_spread_pct vm_error_pct
+print vu_mv vu_plus_mv vu_minus_mv
 .endc
 .end

@@ -1,8 +1,9 @@
 integrator unit, schematic: gm, DC gain, linearity, current limit and state copies
 .option reltol=1e-6
 
-* The unit's own schematic netlist, since the core is simulated flat from its layout
+* The units' own schematic netlists, since the core is simulated flat from its layout
 .include ../build/xschem/integrator.spice
+.include ../build/xschem/sign_vi.spice
 
 vvdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
@@ -43,6 +44,25 @@ ecopy copy_hold 0 vm 0 1
 vipos pos copy_hold 0
 vineg neg copy_hold 0
 
+* Sign circuit for Is, on copies of the rail and the references so that
+* their loads are the same as without it, its outputs held at vm
+evgm_copy vgm_copy 0 vgm 0 1
+epref_copy pref_copy 0 pref 0 1
+enref_copy nref_copy 0 nref 0 1
+vsign_drive sign_drive 0 dc 0
+bsign sign_source 0 v=v(vm)+v(sign_drive)
+rsign sign_source sign_x 1k
+xsign vdd 0 vgm_copy nref_copy pref_copy sign_x sign_sn sign_sp sign_vi
+visn sign_sn copy_hold 0
+visp sign_sp copy_hold 0
+
+* RS, the three segments that chaos_core holds between vs and vm, 10 mV across
+brs rs_drive 0 v=v(vm)+0.01
+vrs rs_drive rs_top 0
+xrs1 rs_1 rs_top 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrs2 rs_2 rs_1 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+xrs3 copy_hold rs_2 0 sky130_fd_pr__res_high_po W=1.41 L=1.45 mult=1
+
 .control
 set num_threads=1
 
@@ -62,6 +82,17 @@ if vm0 < 0.4 | vm0 > 1.4 | vgm0 < vm0 + 0.3 | vgm0 > v(vdd)
   echo "error: bias or rail is not in its running state (vm $vm0, vgm $vgm0)"
   quit 1
 end
+let rs = 0.01/i(vrs)
+set rs = "$&rs"
+
+* Sign current with x 250 mV either side of vm
+dc vsign_drive -250m 250m 500m
+let is = (i(visn)[0] - i(visn)[1])/2
+if i(visn)[0] <= 0 | i(visn)[1] >= 0
+  echo "error: sign current does not change sides"
+  let is = 1
+end
+set is = "$&is"
 
 * Input and st steps of +-1 mV, differences taken inside each sweep
 dc vdrive -1m 1m 1m
@@ -137,6 +168,13 @@ let vm_v = $vm0
 let vgm_v = $vgm0
 
 print gm_us dc_gain lin_pct ic_max_ua gc_us copy_mismatch_pct
+
+* a by design (mean copy gc times RS), and the output limit against Is
+let is_ua = 1e6*$is
+let rs_ohm = $rs
+let gc_rs = (gc_pos_us + gc_neg_us)/2*1e-6*rs_ohm
+let ic_limit_ratio = ic_max_ua/is_ua
+print is_ua rs_ohm gc_rs ic_limit_ratio
 print gc_pos_us gc_neg_us pos_offset_mv neg_offset_mv lin_incr_pct dc_gain_op tau_ns c_st_pf vm_v vgm_v
 .endc
 .end

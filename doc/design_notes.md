@@ -202,3 +202,29 @@ The core still runs chaotic at tt with the new cell (chaos bench, `signoff sim s
 | new sign_vi | 3.0 | 18.2 | 0.385 | 29 | 199 |
 
 The ones fraction of a 200-bit window moves by a few hundredths from any small change to the core, so the new 0.385, close to the 0.38 limit, says little about the sign cell itself. It stays pending for its own reasons.
+
+## Budget rows of the core
+
+The budgets of the architecture now have rows of their own, each with a short bench. They were run at the three corners with `signoff sim signoff/driftchaos.toml BENCH --corner tt,slow_cold,fast_hot -j 3 --samples 0` (core_a and loop_lag on the extracted core, integrator and copy_lin on the integrator's schematic), and at the four crossings with `signoff sim crossings/driftchaos_crossings.toml BENCH --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high --samples 0` (every cell from its schematic). Every one of them misses somewhere, so each has its entry in signoff/pending.
+
+| Row | Figure | Budget | tt | slow_cold | fast_hot | Crossings |
+|---|---|---|---|---|---|---|
+| effective_a | core_a.a_eff | 0.744 to 0.82 | 0.411 | 0.476 | 0.256 | 0.244 to 0.437 |
+| weight_spread | core_a.weight_spread_pct | at most 3% | 43.0 | 46.4 | 78.8 | 42.8 to 104.8 |
+| vu | core_a.vu_mv | 90 to 110 mV | 101.0 | 112.6 | 97.8 | 93.8 to 134.6 |
+| copy_linearity | copy_lin.copy_lin_pct | at most 10% | 19.1 | 47.7 | 50.8 | 16.3 to 52.7 |
+| gm_rs_spread | integrator.gc_rs | 0.557 to 0.6156 | 0.586 | 0.487 | 0.607 | 0.376 to 0.637 |
+| loop_lag | loop_lag.lag_tau | at most 0.1 tau | 0.092 | 0.052 | 0.154 | 0.020 to 0.078 |
+| ic_current_limit | integrator.ic_limit_ratio | at most 4 | 18.0 | 20.9 | 14.3 | 14.2 to 19.1 |
+
+core_a now steps each state by +-2 mV with that state at 1 and 2 Vu either side of vm, and the others at the equilibrium (z and y at vm, x at one Vu on the same side), which gives twelve weights. a_eff is the one farthest from 0.782, the middle of the band, so it is the first to leave it. The lowest weight at every corner is a_x below vm and the highest is a_y at +2 Vu. Vu is read in the same bench as the x at which vs returns to vm with z and y at vm, which is the core's own equilibrium, so it counts the copy's large-signal current rather than its small-signal gc. At slow_cold that gives 112.6 mV, while Is over the small-signal gc (29.2 uA over 240 uS) would give 122 mV.
+
+vu_ref holds Is times one RS segment, so Vu follows 1/(gc RS) and misses where gc RS falls. gc RS is the mean of the two copies' gc (integrator bench) times the three RS segments, hung on the bench as a fixture. Its band is 5% either side of the 0.5863 that it reads at tt in this tree, with the lower end rounded inward, and it has to move with the core when RS or the units change.
+
+copy_lin drives st of one integrator from vm -250 to +250 mV with both copies held at vm, and compares each copy's incremental gc with its value at vm. The pos copy, which goes through stb, falls to 0.49 of its gc at -250 mV at fast_hot, while at slow_cold both copies grow away from vm (the neg copy to 1.48 of its gc at -250 mV, from a scratch copy of the deck that printed the ratios). ic_limit_ratio divides the integrator bench's largest ic current by Is, from a sign circuit placed in the same bench on copies of vgm, pref and nref, so that the existing figures of that bench stay exactly as they were.
+
+loop_lag breaks the loop at vs. With vs driven and the states held at AC, the current into vs gives the node's own admittance. Each state driven alone gives its return path (the copy, stb where there is one, the vs pole and vm), and with the states free the run gives the integrators' response. The return ratio is then compared, at 0.15/tau, with the same loop in which every return path keeps its gain at 100 kHz. The integrators stay as measured, so their leak, which has its own row, does not hide lag. tau is the geometric mean of the three integrators, from the magnitude of x over vs, and it reads 3.48 ns at tt on the extracted core against 3.17 ns in the integrator bench, because of the layout's capacitance on the states. The bench checks that the sum of the three paths equals the directly measured return ratio.
+
+At the scroll frequency the z and x terms of the loop nearly cancel in phase, so the loop's phase follows the y return path. The z and x paths through stb lag 0.12 to 0.26 tau, and the y path 0.04 to 0.14 tau. A 100 fF capacitor added on vs in a copy of the tt deck raised every path and the loop figure by 0.064 to 0.066 tau, so the 84 to 90 fF of extracted wiring on vs costs about 0.06 tau. That is also why the crossings, on the schematic core, read less.
+
+The sign path delay is printed by loop_lag without a row. x is ramped by 100 mV in 5 ns through its trip on a separate sign circuit, and the delay runs from x crossing the trip to sn crossing zero. It reads 1.78, 2.06 and 1.60 ns at tt, slow_cold and fast_hot, or 0.51, 0.42 and 0.59 tau.
