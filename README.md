@@ -25,6 +25,10 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
 
 Every integrator is an LVT inverter (the unit) on the regulated rail vgm, charging a grounded MIM capacitor. The units are inverting, so the states alternate in sign along the chain, and the copies that feed the summing node vs are taken from the state or from its inverse (stb, made by a half-size inverter into a diode of equal size) so that the loop realises the jerk equation. Every current that enters vs has an equal and opposite twin that enters vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier. RS is three segments of the same res_high_po as the bias resistor R_B, which has eight, so a = gc RS is set by a ratio of two resistors. This complementary current return is the technique that sets the design apart.
 
+chaos_core is drawn in Magic by layout/chaos_core.tcl (`make layout`). RS and R_B share one resistor array with a dummy at each end, each state cap is four 16 um MIM units in a common-centroid array ringed by dummies, and the units of each integrator are mirrored about the integrating unit. The core measures 154.8 x 151.6 um. Every bench that loads chaos_core, the chaos bench among them, simulates the netlist that signoff extracts from that layout (capacitance only), and signoff/chaos_core.toml checks its DRC, LVS and one row of its own. The other blocks are simulated from their schematics.
+
+![Layout of chaos_core](doc/plots/chaos_core_layout.png)
+
 | State | Integrator input | Copy into vs | Twin into vm |
 |---|---|---|---|
 | z | vs | +gc z, from zb | -gc z, from z |
@@ -148,6 +152,7 @@ This installs the Python packages into build/venv when they are missing, builds 
 | benches/ | ngspice decks and their Python post steps |
 | driftchaos/ | measurement code (waveform reader, spectrum, bits, crossings, power, the ideal equation) |
 | tests/ | Python and logic tests, test inputs in tests/cases, planted faults in tests/faults |
+| layout/ | the Magic script that draws chaos_core, and the script of its picture |
 | crossings/ | the configuration of the corner crossings, run outside CI by `make crossings`, which writes doc/crossings.md |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (driftchaos.toml for the whole design, chaos_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design review, design notes, the corner-crossings table and plots |
