@@ -55,7 +55,7 @@ The first circuit departs from the plan in two places, and the table says where.
      - serious
      - Small gates give a unit trip sigma of about 4.7 mV, and the 16 mismatch samples fail.
      - Not fixed yet. Mismatch is the next stage of the work.
-     - ones_fraction_mismatch in 16 fixed-seed samples. Stands in signoff/pending.
+     - ones_fraction_mismatch in 16 fixed-seed samples. The offsets bench prints the trip of an integrating unit against vm (row unit_trip_offset, 16 samples at tt, with its nominal row at every corner). Both stand in signoff/pending.
    * - DR-9
      - moderate
      - Output conductance on the copy outputs lowers a and leaves a net current in vm.
@@ -130,7 +130,7 @@ The first circuit departs from the plan in two places, and the table says where.
      - serious
      - 11 of 16 mismatch samples are out of band.
      - Open until the nominal core is centred.
-     - ones_fraction_mismatch, pending.
+     - ones_fraction_mismatch, and the offsets bench with the rows unit_trip_offset and summing_node_offset (16 samples at tt) and their nominal rows at every corner. The mismatch rows stand in signoff/pending.
    * - CR-5
      - serious
      - rail_starts, function, vm_start and core_a did not show what they claimed.

@@ -253,3 +253,41 @@ loop_lag breaks the loop at vs. With vs driven and the states held at AC, the cu
 At the scroll frequency the z and x terms of the loop nearly cancel in phase, so the loop's phase follows the y return path. The z and x paths through stb lag 0.12 to 0.26 tau, and the y path 0.04 to 0.14 tau. A 100 fF capacitor added on vs in a copy of the tt deck raised every path and the loop figure by 0.064 to 0.066 tau, so the 84 to 90 fF of extracted wiring on vs costs about 0.06 tau. That is also why the crossings, on the schematic core, read less.
 
 The sign path delay is printed by loop_lag without a row. x is ramped by 100 mV in 5 ns through its trip on a separate sign circuit, and the delay runs from x crossing the trip to sn crossing zero. It reads 1.78, 2.06 and 1.60 ns at tt, slow_cold and fast_hot, or 0.51, 0.42 and 0.59 tau.
+
+## Offsets against vm
+
+The offsets bench holds the core at its origin and reads the offsets that mismatch leaves there. Every state is driven to vm, and the sign circuit's tail gate is tied to vdd and its sinks' gates to ground, so the sign current and its twin are gone and what is left at vs is the copies' offset (vs_offset_mv). The core's vm return goes into a copy of vm for this, so that the replica's own vm is undisturbed, and a second operating point joins it to vm to read the shift that the core's net current causes (vm_shift_mv). Three integrators from the unit's schematic give the trips against vm, each with a servo that moves the unit's input until its output current into a node held at vm is zero. The servo finds the trip wherever mismatch puts it, and the deck fails if the servos are left with more than 1 nA, which would mean a trip 100 mV or more from vm.
+
+| Figure | Unit |
+|---|---|
+| ic_trip_mv | integrating unit (the full unit, the replica's size), input trip against vm |
+| copy_trip_mv | copy straight from st (y's copy into vs), state trip against vm |
+| stb_trip_mv | copy path through stb (z's and x's copies), state trip against vm |
+| vs_offset_mv | vs minus vm at the origin with the sign current off |
+| vm_shift_mv | shift of vm by the core's net current at the origin (vm_load_ua) |
+
+Without mismatch (`signoff sim signoff/driftchaos.toml offsets --corner tt,slow_cold,fast_hot -j 3 --samples 0`, extracted core), and at the crossings (`signoff sim crossings/driftchaos_crossings.toml offsets --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --samples 0`, schematic core):
+
+| Figure | tt | slow_cold | fast_hot | Crossings |
+|---|---|---|---|---|
+| vs_offset_mv | -1.89 | -1.56 | -1.54 | -1.95 to -1.21 |
+| ic_trip_mv | 0.00 | 0.00 | 0.00 | 0.00 |
+| copy_trip_mv | 4.59 | 4.52 | 4.35 | 4.11 to 4.76 |
+| stb_trip_mv | 4.06 | 3.89 | 3.91 | 3.74 to 4.20 |
+| vm_shift_mv | 0.79 | 0.98 | 0.80 | 0.71 to 1.11 |
+
+The half units of the copies trip about 4.5 mV above the replica even without mismatch, because the kit's threshold grows as the width shrinks, and a W = 2 um NMOS is not half of a W = 4 um one. The direct copy pushes +4.6 mV worth of current into vs and the two stb paths take 4 mV each out, so vs sits 1.5 to 1.9 mV below vm, close to the whole 2 mV budget before any mismatch. Building the replica and the integrating units from the same half-width devices as the copies, as separate instances in parallel, would remove this.
+
+With 16 mismatch samples at tt (`signoff sim signoff/driftchaos.toml offsets --corner tt --samples 16 -j 2`, extracted core):
+
+| Figure | Mean | Sigma | Min | Max |
+|---|---|---|---|---|
+| vs_offset_mv | -4.27 | 5.66 | -14.68 | 7.09 |
+| ic_trip_mv | 0.10 | 4.28 | -6.41 | 7.55 |
+| copy_trip_mv | 5.11 | 4.62 | -2.85 | 12.65 |
+| stb_trip_mv | 5.27 | 9.69 | -15.25 | 16.20 |
+| vm_shift_mv | -1.17 | 5.76 | -9.88 | 9.34 |
+
+The unit trips share the replica's draw, so they are correlated with each other by 0.34 to 0.53. The stb paths dominate the summing node. Each passes through three half units (the inverter, its diode load and the copy), so its trip sigma is twice the direct copy's. With the weights near 0.47 at the origin, 0.47 times the root sum of squares of one direct copy and two stb paths gives 6.8 mV against the 5.66 mV measured. The integrating unit reads 4.28 mV against the 4.0 mV that the kit's Avt (5.46 mV um for the LVT NMOS, 10.89 mV um for the PMOS) predicts for two 9 um2 units. The core's net current into vm has a sigma of 4.0 uA and moves vm by 5.8 mV (sigma), as much as the trips themselves. That shift is common to every unit in the core and acts mainly on the comparator, which compares x with vm, and on the RS return.
+
+Gate area. Offset sigma falls as the square root of the gate area. For the unit trip to reach the 1.3 mV sigma of the offset budget (4 mV at 3 sigma, the sign_trip row's limit), a full unit and the replica each need about 10 times their 9 um2, or 93 um2. With Cox at 8.3 fF/um2 (tox 4.15 nm) that is about 0.78 pF of gate per unit. Each state node carries the next integrator's full unit and the stb inverter and copy of its own, about two units' worth, so the gate alone would be 1.5 pF against the 1 pF that C allows in all. The summing node is further off. Its 2 mV at 3 sigma is a sigma of 0.67 mV, 8.5 times below 5.66 mV, so the copy paths would need about 72 times their gate (some 320 um2 or 2.7 pF for each half unit). Even with three direct copies at a of 0.78 and no stb stage, a copy's own trip sigma would have to be 0.49 mV (0.67 mV over 0.78 and the square root of three). Note that the architecture's 1.3 mV unit sigma itself gives 1.76 mV at vs with three such copies, so the two budgets do not fit together for untrimmed inverter copies. The normalised runs showed no harm from a summing-node offset of up to 0.05 Vu, which is 3.9 mV at vs for a of 0.78.
