@@ -127,3 +127,55 @@ vm_replica is now drawn in xschem, with its devices in the order of the old devi
 ## CPU time with the chaotic corners
 
 Now that every corner is chaotic, the chaos runs take more time steps. One chaos run at tt took 250 s of user CPU including its post step (`make plots` timed with /usr/bin/time, one ngspice thread), against 165 s for the first circuit, and the spec group of a full `signoff run` took 1065 s of wall time on 8 cores, against 502 s.
+
+## gm servo, attempt 5: half unit against R1, symmetrical error amplifier
+
+The rail loop now servoes gc instead of a current. vm_replica holds a servo replica (a half unit with input tied to output) at vr. One pbias unit feeds the top of R1, ten RS segments from vr down to vn, and one nbias unit sinks the same current at vn, so vn sits one R1 drop (about 60 mV at tt) below the trip and the replica carries no net current. A half unit of the copies' size takes vn as its input and sources gc times that drop into the node sense, against two nbias units. In balance gc = 2/R1, whatever the bias current. An error amplifier compares sense with vr and drives the pass gate. It is a symmetrical OTA with a PMOS pair (W 2, L 2) on one pbias unit, whose output swings from ground to near vdd, so the pass gate can be taken low at the ss crossing. The sense node's pole (about 60 MHz) and the rail's pole (about 100 MHz) limit the loop's unity gain to 10 to 20 MHz.
+
+The first cut, with a 12 x 12 um MIM from the amplifier's output to vdd, read gc R1 of 2.077, 2.062 and 2.039 at tt, slow_cold and fast_hot, with phase margins of 40, 46 and 58 degrees. These figures and the next paragraph come from scratch decks (the signoff run.sp of gm_servo and rail_loop with the cell written as a SPICE subcircuit).
+
+Most of the gc error came from the feed. The full pbias unit into vr carried 10.33 uA against the 9.88 uA of the nbias unit under R1 (tt), and the difference, taken by the replica, lifted vr 1.3 mV above the trip of a lone half unit on the same rail. That cut the drive by 2.1%, so the servo raised gc by as much. The pbias feed is now 4.5% narrow (W 3.83 um), since the excess was 4.5% at all three corners. Two other ways were tried and dropped. A replica of two fingers, to lower its impedance, trips 4.3 mV above a one-finger half unit and moved gc R1 to 2.21. A feed unit at L 2 carried 8.29 uA and moved it to 1.89.
+
+With the narrow feed and a 26 x 26 um MIM to vdd, every figure was met (`signoff sim signoff/driftchaos.toml gm_servo rail_loop vm_start --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematic): gc R1 of 2.042, 2.023 and 2.012, sense error 0.62 to 0.72%, phase margin 72, 77 and 80 degrees at 10.3, 6.7 and 8.4 MHz, and vm settled in 253, 380 and 193 ns. But vm_ripple grew to 33.1, 38.7 and 26.4 mV against 19.4 to 29.7 mV with the old loop, because a loop this slow leaves the rail to its decap in the chaos band. Not adopted.
+
+The remaining error is systematic. The two sinks at sense sit about 60 mV above the feed unit's drain, so they carry 0.5 to 0.7% more (the bench's sense_pct). The rest, -0.4 to +2.0% over the corners and crossings, lies between the sense unit's chord over the R1 drop and the copies' incremental gc, and it grows as the rail falls.
+
+## gm servo, attempt 6: Miller capacitor from the rail to the pass gate
+
+The compensation MIM (18 x 18 um) now runs from vgm to the pass gate. At high frequency it holds the pass gate to the rail, so the pass device works as a diode on vgm and the rail keeps a low impedance above the loop's unity gain. The loop gain then flattens at -2.7 to -3.9 dB between 30 and 300 MHz with a phase of -16 to -49 degrees there, and the Nyquist curve keeps a distance of at least 1.02 from -1 over the swept 1 kHz to 2 GHz (nearest at 2 GHz). The phase margin at the single unity crossing is 112, 111 and 122 degrees at 19.4, 13.4 and 18.4 MHz (tt, slow_cold, fast_hot). A 2 x 2 um MIM left 2.5 degrees at tt, and the planted fault now uses that size.
+
+The rail_loop deck breaks the loop at the amplifier's high-impedance output, where an open break would drop the pass gate's capacitance from the loop. It now keeps the loop closed and combines a series voltage and a shunt current injection at that point (Middlebrook's method), which also counts the local loop through the Miller capacitor.
+
+Figures from `signoff sim signoff/driftchaos.toml integrator core_a rail_loop vm_start gm_servo --corner tt,slow_cold,fast_hot -j 2 --samples 0` and `signoff sim crossings/driftchaos_crossings.toml gm_servo vm_start rail_loop --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2`, schematic:
+
+| Corner | gc_r1 | sense_pct | vgm (V) | phase margin (deg) | vm settle (ns) | vm ripple (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.042 | 0.68 | 1.325 | 112 | 246 | 21.9 |
+| slow_cold | 2.023 | 0.62 | 1.453 | 111 | 345 | 25.2 |
+| fast_hot | 2.012 | 0.72 | 1.234 | 122 | 187 | 24.6 |
+| slow_cold_rc_low | 2.002 | 0.50 | 1.533 | 104 | 256 | 29.6 |
+| fast_hot_rc_high | 2.053 | 0.73 | 1.108 | 126 | 230 | 18.5 |
+| typical_rc_low | 2.026 | 0.64 | 1.382 | 111 | 217 | 21.4 |
+| typical_rc_high | 2.055 | 0.72 | 1.282 | 113 | 274 | 21.6 |
+
+At ss, -20 C, 1.71 V with passives low the loop now regulates, with the pass gate at 0.81 V, well inside the amplifier's swing, and vgm at 1.533 V, and vm settles in 256 ns where it took 2919 ns in dropout. The copies' gc is 334, 297 and 371 uS (integrator, tt, slow_cold, fast_hot), so gc times RS (three segments) is 0.613, 0.607 and 0.604, flat within 1.5%. core_a reads a_eff of 0.487, 0.529 and 0.412, because the output conductances at vs and vm, which the servo does not see, take 13 to 32% of it. Scaled from these figures, an a_eff of 0.78 would need RS of 4.4 to 5.7 segments over the corners, before the loss that grows with RS. In a scratch copy with RS of six segments, the chaos run at fast_hot locked onto a 145 MHz cycle with no crossings, with either compensation below. tau is 3.16, 3.84 and 2.57 ns, and integrator_linearity is now met at slow_cold (9.6%), where the rail rose from 1.40 to 1.45 V. vm_replica has 21 MOSFETs instead of 11, and the whole circuit 146. rail_starts finds no stuck start at the three corners (fewest crossings 22 to 27), and enable_toggle strobes no early bit at slow_cold and fast_hot (`signoff sim signoff/driftchaos.toml rail_starts --corner tt,slow_cold,fast_hot` and `enable_toggle --corner slow_cold,fast_hot`, schematic).
+
+The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner tt,fast_hot -j 2 --samples 0`, schematic) read:
+
+| Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | power_mw | bits_ok |
+|---|---|---|---|---|---|---|
+| tt | 3.8 | 18.7 | 0.425 | 29 | 1.28 | 197 |
+| fast_hot | 4.3 | 37.5 | 0.075 | 27 | 1.88 | 198 |
+
+The results table of the README gives 6.3%, 18.8 MHz and 0.435 at tt, and 5.3%, 23.7 MHz and 0.215 at fast_hot, for the previous rail loop. Scratch chaos runs at fast_hot (the signoff run.sp with vgm saved as well) separate the causes:
+
+| vm_replica | line_pct | centroid_mhz | ones_fraction | vgm rms (mV) | vgm ripple in 20 to 60 MHz |
+|---|---|---|---|---|---|
+| previous rail loop | 4.0 | 20.1 | 0.255 | 5.7 | 24% |
+| servo, Miller cap to vgm | 2.8 | 36.5 | 0.065 | 4.5 | 66% |
+| servo, Miller cap and a 24 x 24 um rail decap | 2.3 | 35.3 | 0.095 | 4.5 | 65% |
+| servo, 26 x 26 um cap to vdd (attempt 5) | 4.0 | 24.3 | 0.245 | 7.9 | 65% |
+
+So the shift at fast_hot follows the Miller capacitor, not the size of the rail ripple. With it the ripple on vgm is more closely tied to x (correlation -0.57 against -0.44 with the cap to vdd). We keep the Miller capacitor for its lower vm ripple at every corner, because the fast_hot ones fraction misses either way while a_eff is 0.41 and the orbit is held by saturation. The choice should be made again once RS is set.
+
+The servo's accuracy against mismatch is not yet simulated. Its drive is one R1 drop of 50 to 80 mV, while two half units differ in trip by about 6 mV at one sigma (the unit trip sigma of 4.3 mV in the design review of the first circuit, CR-4), so gc would spread by about 10% at one sigma.
