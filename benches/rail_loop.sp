@@ -1,8 +1,4 @@
-* Rail loop gain at the pass gate, from a voltage and a current injection
-*
-* The error amplifier's output is a high-impedance node, so an open break there would
-* drop the pass gate's capacitance from the loop. The loop stays closed instead, and the
-* gain is combined from a series voltage and a shunt current injection (Middlebrook).
+* Rail loop gain, broken between the follower output and the pass gate
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -12,26 +8,16 @@ xref vdd 0 en pref nref vu_ref
 xrail vdd 0 en nbias pbias vgm vm vctl vgate vm_replica
 xcore vdd 0 vgm nref pref rb vm vs z y x chaos_core
 
-vprobe vgate vctl dc 0 ac 0
-iinject 0 vgate dc 0 ac 0
+* DC closes through the inductor, AC is injected at the pass gate
+lbreak vctl vgate 1g
+cinject vgate inject 1
+vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
 op
-
-* Voltage injection
-alter @vprobe[acmag]=1
 ac dec 40 1k 2g
-let voltage_gain = -v(vctl)/v(vgate)
-
-* Current injection, the probe reads what the amplifier returns
-alter @vprobe[acmag]=0
-alter @iinject[acmag]=1
-ac dec 40 1k 2g
-let returned = -i(vprobe)
-let current_gain = -returned/(returned + 1)
-
-let loop = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+let loop = -v(vctl)/v(vgate)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=1k

@@ -344,7 +344,7 @@ So the shift at fast_hot follows the Miller capacitor, not the size of the rail 
 
 The servo's accuracy against mismatch is not yet simulated. Its drive is one R1 drop of 50 to 80 mV, while two half units differ in trip by about 6 mV at one sigma (the unit trip sigma of 4.3 mV in the design review of the first circuit, CR-4), so gc would spread by about 10% at one sigma.
 
-Extracted, on the tree with the new sign cell and the drawn core, the servo was not adopted either (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`, chaos_core extracted, the servo of attempt 6 in vm_replica): the line was 67.0%, 3.2% and 2.2% and the ones fraction 0.55, 0.57 and 0.095 at tt, slow_cold and fast_hot, against 5.5%, 5.6% and 10.4% with ones 0.405, 0.50 and 0.51 for the current-setting loop. The servo's cell and bench stay on the branch helper-servo of this repository's history until the core's a and leak are at their budgets, because with a near 0.45 the orbit moves between chaos and a near-periodic cycle with changes of a few percent in gc.
+Extracted, on the tree with the new sign cell and the drawn core, the servo was not adopted either (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`, chaos_core extracted, the servo of attempt 6 in vm_replica): the line was 67.0%, 3.2% and 2.2% and the ones fraction 0.55, 0.57 and 0.095 at tt, slow_cold and fast_hot, against 5.5%, 5.6% and 10.4% with ones 0.405, 0.50 and 0.51 for the current-setting loop. With a near 0.45 the orbit moves between chaos and a near-periodic cycle with changes of a few percent in gc, so the current-setting loop stays until the core's a and leak are at their budgets. The servo's cell, its gm_servo bench and the closed-loop rail_loop deck are kept in the project's history (the merge commit "Merge the gm servo of the rail loop, to keep it in the history"), and the commit after it restores the current-setting loop.
 
 ## Unit trips at vm with two-finger units
 
