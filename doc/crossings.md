@@ -6,7 +6,7 @@ The corners that CI runs pair slow transistors with a low supply, cold and high 
 
 The run was made on 2026-12-24 with this command:
 
-    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop integrator core_a sign_vi sa_comp vu_ref vu_ref_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
+    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop integrator core_a sign_vi copy_lin loop_lag offsets sa_comp vu_ref vu_ref_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
 
 ## Corners
 
@@ -24,31 +24,39 @@ The status is the one signoff gives over the four corners.
 | Row | Figure | Limit | slow_cold_rc_low | fast_hot_rc_high | typical_rc_low | typical_rc_high | Status |
 |---|---|---|---|---|---|---|---|
 | bias_startup | `bias_start.settle_ns` | at most 500 ns | 52.91 | 53.68 | 43.8 | 50.29 | met on the schematic |
-| vm_startup | `vm_start.settle_ns` | at most 500 ns | 2919 | 155.6 | 132.4 | 167.2 | missed on the schematic, 1 outside |
-| rail_stability | `rail_loop.phase_margin_deg` | at least 60 deg | 134.3 | 81.91 | 76.11 | 76.57 | met on the schematic |
-| integrator_tau | `integrator.tau_ns` | 1.2 to 2.1 ns | 3.626 | 3.801 | 2.58 | 3.874 | missed on the schematic, 4 outside |
-| integrator_dc_gain | `integrator.dc_gain` | at least 100 | 39.63 | 27.17 | 34.38 | 35.16 | missed on the schematic, 4 outside |
-| integrator_linearity | `integrator.lin_pct` | at most 20 % | 19.34 | 10.84 | 4.412 | 7.48 | met on the schematic |
-| effective_a | `core_a.a_eff` | 0.744 to 0.856 | 0.3959 | 0.4239 | 0.46 | 0.4969 | missed on the schematic, 4 outside |
-| sign_transition | `sign_vi.edge_mv` | at most 5 mV | 0.3024 | 1.103 | 0.3475 | 0.3205 | met on the schematic |
-| sign_asymmetry | `sign_vi.delta` | 0.98 to 1.02 | 0.9947 | 0.9982 | 0.9978 | 0.9974 | met on the schematic |
-| sign_trip | `sign_vi.trip_mv` | -4 to 4 mV | -0.5107 | -0.4079 | -0.4505 | -0.4443 | met on the schematic |
+| vm_startup | `vm_start.settle_ns` | at most 500 ns | 2521 | 155 | 135.7 | 137 | missed on the schematic, 1 outside |
+| rail_stability | `rail_loop.phase_margin_deg` | at least 60 deg | 134.2 | 81.86 | 76.08 | 76.54 | met on the schematic |
+| integrator_tau | `integrator.tau_ns` | 1.2 to 2.1 ns | 3.794 | 3.904 | 2.567 | 3.847 | missed on the schematic, 4 outside |
+| integrator_dc_gain | `integrator.dc_gain` | at least 100 | 39.65 | 27.17 | 34.38 | 35.16 | missed on the schematic, 4 outside |
+| integrator_linearity | `integrator.lin_pct` | at most 20 % | 19.17 | 10.84 | 4.406 | 7.455 | met on the schematic |
+| effective_a | `core_a.a_eff` | 0.744 to 0.82 | 0.2642 | 0.2444 | 0.3635 | 0.4367 | missed on the schematic, 4 outside |
+| sign_transition | `sign_vi.edge_mv` | at most 5 mV | 0.6894 | 1.86 | 1.301 | 1.054 | met on the schematic |
+| sign_asymmetry | `sign_vi.delta` | 0.98 to 1.02 | 0.9945 | 0.9982 | 0.9978 | 0.9974 | met on the schematic |
+| sign_trip | `sign_vi.trip_mv` | -4 to 4 mV | -0.503 | -0.4065 | -0.4159 | -0.4179 | met on the schematic |
 | comparator_kick | `sa_comp.kick_mv` | at most 2 mV | 0.1029 | 0.007416 | 0.06477 | 0.0519 | met on the schematic |
 | comparator_resolution | `sa_comp.resolve_1mv` | at least 1 | 1 | 1 | 1 | 1 | met on the schematic |
 | comparator_delay | `sa_comp.delay_ns` | at most 20 ns | 3.168 | 1.837 | 2.259 | 2.259 | met on the schematic |
+| weight_spread | `core_a.weight_spread_pct` | at most 3 % | 104.8 | 95.76 | 44.49 | 42.78 | missed on the schematic, 4 outside |
+| vu | `core_a.vu_mv` | 90 to 110 mV | 134.6 | 93.83 | 107.8 | 95.77 | missed on the schematic, 1 outside |
+| copy_linearity | `copy_lin.copy_lin_pct` | at most 10 % | 31.3 | 52.68 | 22.12 | 16.29 | missed on the schematic, 4 outside |
+| gm_rs_spread | `integrator.gc_rs` | 0.557 to 0.6156 | 0.376 | 0.6366 | 0.557 | 0.612 | missed on the schematic, 3 outside |
+| loop_lag | `loop_lag.lag_tau` | at most 0.1 | 0.0201 | 0.07834 | 0.03791 | 0.03106 | met on the schematic |
+| ic_current_limit | `integrator.ic_limit_ratio` | at most 4 | 16.06 | 14.21 | 16.72 | 19.09 | missed on the schematic, 4 outside |
 | vu_ref_ir | `vu_ref.iu_r_mv` | 6.444 to 6.842 mV | 6.685 | 6.62 | 6.644 | 6.641 | met on the schematic |
 | vu_ref_ir_n | `vu_ref.iun_r_mv` | 6.722 to 7.137 mV | 6.845 | 6.916 | 6.895 | 6.96 | met on the schematic |
 | vu_ref_supply | `vu_ref.idd_ua` | at most 60 uA | 52.66 | 38.29 | 51.72 | 39.94 | met on the schematic |
 | vu_ref_startup | `vu_ref_start.settle_ns` | at most 200 ns | 74.08 | 120 | 77.69 | 95.14 | met on the schematic |
+| summing_node_offset_nominal | `offsets.vs_offset_mv` | -2 to 2 mV | -1.205 | -1.577 | -1.855 | -1.946 | met on the schematic |
+| unit_trip_offset_nominal | `offsets.ic_trip_mv` | -4 to 4 mV | 3.553e-12 | -5.218e-12 | 1.288e-11 | 8.327e-12 | met on the schematic |
 
 ## Every figure
 
 | Bench | Figure | slow_cold_rc_low | fast_hot_rc_high | typical_rc_low | typical_rc_high |
 |---|---|---|---|---|---|
-| bias_gm | gm_rb | 0.4276 | 0.4864 | 0.4444 | 0.4802 |
+| bias_gm | gm_rb | 0.4251 | 0.4733 | 0.4395 | 0.4708 |
 | bias_gm | ib_ua | 10.16 | 9.737 | 12.58 | 8.593 |
 | bias_gm | gm_us | 103.1 | 82.86 | 104.3 | 84.84 |
-| bias_gm | rb_kohm | 4.149 | 5.87 | 4.259 | 5.66 |
+| bias_gm | rb_kohm | 4.125 | 5.711 | 4.212 | 5.549 |
 | bias_start | in_end1 | 10.16 | 9.737 | 12.58 | 8.593 |
 | bias_start | ip_end1 | 10.33 | 9.712 | 12.65 | 8.514 |
 | bias_start | in_end2 | 10.16 | 9.737 | 12.58 | 8.593 |
@@ -74,48 +82,106 @@ The status is the one signoff gives over the four corners.
 | bias_start | idd_ua | 41.72 | 39.17 | 51.07 | 34.79 |
 | bias_start | ib_off_ua | 8.666e-07 | 3.8e-05 | 1.832e-06 | 1.832e-06 |
 | bias_start | idd_off_ua | 2.608e-05 | 0.01485 | 0.0001119 | 0.0001119 |
-| vm_start | settle_ramp_ns | 2919 | 12.68 | 16.46 | 7.453 |
-| vm_start | settle_en_ns | 1948 | 155.6 | 132.4 | 167.2 |
-| vm_start | settle_ns | 2919 | 155.6 | 132.4 | 167.2 |
-| vm_start | vm_v | 0.6944 | 0.666 | 0.7123 | 0.6805 |
-| vm_start | ripple_ramp_mv | 45.41 | 13.87 | 20.24 | 16.11 |
-| vm_start | ripple_en_mv | 43.82 | 14.26 | 21.71 | 17.3 |
-| vm_start | vm_ripple_mv | 45.41 | 14.26 | 21.71 | 17.3 |
+| vm_start | settle_ramp_ns | 2056 | 14.59 | 17.28 | 7.309 |
+| vm_start | settle_en_ns | 2521 | 155 | 135.7 | 137 |
+| vm_start | settle_ns | 2521 | 155 | 135.7 | 137 |
+| vm_start | vm_v | 0.694 | 0.666 | 0.7129 | 0.6809 |
+| vm_start | ripple_ramp_mv | 44.57 | 11.99 | 20.83 | 14.3 |
+| vm_start | ripple_en_mv | 53.25 | 12.26 | 17.1 | 15.87 |
+| vm_start | vm_ripple_mv | 53.25 | 12.26 | 20.83 | 15.87 |
 | rail_loop | dc_gain_db | 2.542 | 15.88 | 19.66 | 20.82 |
-| rail_loop | unity | 7.184e+06 | 6.611e+07 | 1.05e+08 | 7.157e+07 |
-| rail_loop | phase_at_unity | -45.7 | -98.09 | -103.9 | -103.4 |
-| rail_loop | unity_mhz | 7.184 | 66.11 | 105 | 71.57 |
-| rail_loop | phase_margin_deg | 134.3 | 81.91 | 76.11 | 76.57 |
-| integrator | gain_1k | 39.63 | 27.17 | 34.38 | 35.16 |
-| integrator | unity_hz | 4.39e+07 | 4.187e+07 | 6.169e+07 | 4.108e+07 |
-| integrator | gm_us | 524 | 608.6 | 726.6 | 607.4 |
-| integrator | dc_gain | 39.63 | 27.17 | 34.38 | 35.16 |
-| integrator | lin_pct | 19.34 | 10.84 | 4.412 | 7.48 |
-| integrator | ic_max_ua | 615.7 | 398 | 632.5 | 550.2 |
-| integrator | gc_us | 240.9 | 294.9 | 352 | 293.4 |
-| integrator | copy_mismatch_pct | 1.16 | -1.549 | 0.1658 | 0.3273 |
-| integrator | gc_pos_us | 243.7 | 294.9 | 352.6 | 294.4 |
-| integrator | gc_neg_us | 240.9 | 299.5 | 352 | 293.4 |
-| integrator | pos_offset_mv | 4.054 | 3.771 | 4.242 | 3.984 |
-| integrator | neg_offset_mv | 4.703 | 4.145 | 4.806 | 4.5 |
-| integrator | lin_incr_pct | 44.4 | 16.2 | 6.975 | 17.39 |
-| integrator | dc_gain_op | 39.66 | 27.18 | 34.38 | 35.17 |
-| integrator | tau_ns | 3.626 | 3.801 | 2.58 | 3.874 |
-| integrator | c_st_pf | 1.9 | 2.314 | 1.875 | 2.353 |
-| integrator | vm_v | 0.6862 | 0.6564 | 0.7079 | 0.677 |
-| integrator | vgm_v | 1.408 | 1.121 | 1.347 | 1.28 |
-| core_a | a_eff | 0.3959 | 0.4239 | 0.46 | 0.4969 |
-| core_a | vm_error_pct | 5.002 | 16.61 | 7.17 | 7.546 |
-| sign_vi | x_upper | -0.0008132 | -0.0009019 | -0.000798 | -0.0007648 |
-| sign_vi | x_lower | -0.0003175 | 0.0006946 | -0.0001322 | -0.0001653 |
-| sign_vi | trip_first | -0.0005107 | -0.0004079 | -0.0004505 | -0.0004443 |
-| sign_vi | trip_last | -0.0005107 | -0.0004079 | -0.0004505 | -0.0004443 |
+| rail_loop | unity | 7.201e+06 | 6.608e+07 | 1.05e+08 | 7.156e+07 |
+| rail_loop | phase_at_unity | -45.76 | -98.14 | -103.9 | -103.5 |
+| rail_loop | unity_mhz | 7.201 | 66.08 | 105 | 71.56 |
+| rail_loop | phase_margin_deg | 134.2 | 81.86 | 76.08 | 76.54 |
+| integrator | gain_1k | 39.65 | 27.17 | 34.38 | 35.16 |
+| integrator | unity_hz | 4.195e+07 | 4.077e+07 | 6.201e+07 | 4.137e+07 |
+| integrator | gm_us | 525.9 | 608.8 | 727.2 | 607.9 |
+| integrator | dc_gain | 39.65 | 27.17 | 34.38 | 35.16 |
+| integrator | lin_pct | 19.17 | 10.84 | 4.406 | 7.455 |
+| integrator | ic_max_ua | 615.8 | 398.1 | 633.1 | 550.5 |
+| integrator | gc_us | 241.7 | 294.9 | 352.3 | 293.6 |
+| integrator | copy_mismatch_pct | 1.159 | -1.55 | 0.1648 | 0.3267 |
+| integrator | is_ua | 38.35 | 28.02 | 37.87 | 28.84 |
+| integrator | rs_ohm | 1547 | 2142 | 1580 | 2081 |
+| integrator | gc_rs | 0.376 | 0.6366 | 0.557 | 0.612 |
+| integrator | ic_limit_ratio | 16.06 | 14.21 | 16.72 | 19.09 |
+| integrator | gc_pos_us | 244.5 | 294.9 | 352.9 | 294.6 |
+| integrator | gc_neg_us | 241.7 | 299.5 | 352.3 | 293.6 |
+| integrator | pos_offset_mv | 4.06 | 3.772 | 4.243 | 3.985 |
+| integrator | neg_offset_mv | 4.71 | 4.145 | 4.808 | 4.501 |
+| integrator | lin_incr_pct | 44.01 | 16.2 | 6.969 | 17.34 |
+| integrator | dc_gain_op | 39.67 | 27.18 | 34.38 | 35.17 |
+| integrator | tau_ns | 3.794 | 3.904 | 2.567 | 3.847 |
+| integrator | c_st_pf | 1.995 | 2.376 | 1.867 | 2.339 |
+| integrator | vm_v | 0.6866 | 0.6564 | 0.708 | 0.6771 |
+| integrator | vgm_v | 1.409 | 1.121 | 1.348 | 1.281 |
+| core_a | x_cross | -0.13268..0.13464 | -0.096463..0.093833 | -0.1039..0.10784 | -0.095768..0.097047 |
+| core_a | a_z_plus1 | 0.3675 | 0.5582 | 0.5295 | 0.5892 |
+| core_a | a_y_plus1 | 0.5094 | 0.6503 | 0.549 | 0.6181 |
+| core_a | a_x_plus1 | 0.3755 | 0.5367 | 0.4805 | 0.5467 |
+| core_a | a_z_minus1 | 0.3718 | 0.4992 | 0.5177 | 0.5519 |
+| core_a | a_y_minus1 | 0.3656 | 0.518 | 0.502 | 0.5351 |
+| core_a | a_x_minus1 | 0.4023 | 0.4302 | 0.4576 | 0.4994 |
+| core_a | a_z_plus2 | 0.2642 | 0.3796 | 0.4344 | 0.5078 |
+| core_a | a_y_plus2 | 0.6815 | 0.6938 | 0.5769 | 0.6681 |
+| core_a | a_x_plus2 | 0.3 | 0.3804 | 0.3997 | 0.481 |
+| core_a | a_z_minus2 | 0.3161 | 0.3011 | 0.4176 | 0.4817 |
+| core_a | a_y_minus2 | 0.4289 | 0.4402 | 0.5278 | 0.5745 |
+| core_a | a_x_minus2 | 0.3937 | 0.2444 | 0.3635 | 0.4367 |
+| core_a | a_eff | 0.2642 | 0.2444 | 0.3635 | 0.4367 |
+| core_a | weight_spread_pct | 104.8 | 95.76 | 44.49 | 42.78 |
+| core_a | vm_error_pct | 19.99 | 44.07 | 21.14 | 18.35 |
+| core_a | vu_mv | 134.6 | 93.83 | 107.8 | 95.77 |
+| core_a | vu_plus_mv | 134.6 | 93.83 | 107.8 | 97.05 |
+| core_a | vu_minus_mv | 132.7 | 96.46 | 103.9 | 95.77 |
+| sign_vi | x_upper | -0.0005964 | -0.0004965 | -0.0004965 | -0.0004967 |
+| sign_vi | x_lower | 0.0001864 | 0.001453 | 0.0008855 | 0.0006363 |
+| sign_vi | trip_first | -0.000503 | -0.0004065 | -0.0004159 | -0.0004179 |
+| sign_vi | trip_last | -0.000503 | -0.0004065 | -0.0004159 | -0.0004179 |
 | sign_vi | is_ua | 38.34 | 28.01 | 37.86 | 28.84 |
-| sign_vi | width_mv | 0.4956 | 1.597 | 0.6658 | 0.5995 |
-| sign_vi | delta | 0.9947 | 0.9982 | 0.9978 | 0.9974 |
-| sign_vi | trip_mv | -0.5107 | -0.4079 | -0.4505 | -0.4443 |
-| sign_vi | edge_mv | 0.3024 | 1.103 | 0.3475 | 0.3205 |
-| sign_vi | twin_pct | 58.37 | 11.29 | 21.64 | 16.31 |
+| sign_vi | width_mv | 0.7828 | 1.95 | 1.382 | 1.133 |
+| sign_vi | delta | 0.9945 | 0.9982 | 0.9978 | 0.9974 |
+| sign_vi | trip_mv | -0.503 | -0.4065 | -0.4159 | -0.4179 |
+| sign_vi | edge_mv | 0.6894 | 1.86 | 1.301 | 1.054 |
+| sign_vi | twin_pct | 1.532 | 0.6788 | 1.027 | 1.093 |
+| copy_lin | copy_lin_pct | 31.3 | 52.68 | 22.12 | 16.29 |
+| copy_lin | copy_lin_pos_pct | 12.46 | 52.68 | 22.12 | 16.29 |
+| copy_lin | copy_lin_neg_pct | 31.3 | 15.03 | 6.721 | 15.84 |
+| copy_lin | pos_above_pct | 10.56 | 24.71 | 10.56 | 2.264 |
+| copy_lin | pos_below_pct | 12.46 | 52.68 | 22.12 | 16.29 |
+| copy_lin | neg_above_pct | 25.62 | 7.878 | 3.456 | 15.84 |
+| copy_lin | neg_below_pct | 31.3 | 15.03 | 6.721 | 15.6 |
+| copy_lin | gc_pos_us | 266.4 | 300.1 | 358.6 | 298.8 |
+| copy_lin | gc_neg_us | 263.5 | 304.9 | 358.1 | 297.8 |
+| loop_lag | f_scroll | 4.5532e+07..4.711e+07 | 3.8438e+07..3.8743e+07 | 5.7591e+07..5.7624e+07 | 3.8452e+07..3.8501e+07 |
+| loop_lag | lag_at | -0.0020509..0.020096 | 0.01097..0.078336 | 0.0019285..0.037912 | -0.0077901..0.031064 |
+| loop_lag | tau_at | 3.184..3.2944 | 3.8716..3.9024 | 2.6031..2.6046 | 3.896..3.901 |
+| loop_lag | lz_at | 0.1244..0.1634 | 0.062774..0.14683 | 0.088907..0.16882 | 0.063629..0.14312 |
+| loop_lag | ly_at | -0.016545..-0.0081135 | 0.021742..0.052213 | 0.031332..0.03167 | 0.018281..0.021917 |
+| loop_lag | lx_at | 0.099774..0.14166 | 0.069902..0.091074 | 0.11736..0.13864 | 0.088305..0.11633 |
+| loop_lag | sum_at | 5.0926e-10..1.0956e-09 | 4.4175e-10..6.1368e-10 | 1.4262e-10..1.6744e-09 | 1.1634e-10..6.6415e-10 |
+| loop_lag | trip | -0.00032 | -0.002705 | -0.001306 | -0.001318 |
+| loop_lag | t_x_rise | 7.539e-09 | 7.425e-09 | 7.498e-09 | 7.493e-09 |
+| loop_lag | t_sn_fall | 9.31e-09 | 9.014e-09 | 9.018e-09 | 9.157e-09 |
+| loop_lag | t_x_fall | 2.257e-08 | 2.27e-08 | 2.263e-08 | 2.263e-08 |
+| loop_lag | t_sn_rise | 2.452e-08 | 2.452e-08 | 2.432e-08 | 2.449e-08 |
+| loop_lag | lag_plus | 0.0201 | 0.01097 | 0.001929 | -0.00779 |
+| loop_lag | lag_minus | -0.002051 | 0.07834 | 0.03791 | 0.03106 |
+| loop_lag | lag_z_plus | 0.1244 | 0.06277 | 0.08891 | 0.06363 |
+| loop_lag | lag_y_plus | -0.008113 | 0.02174 | 0.03133 | 0.02192 |
+| loop_lag | lag_x_plus | 0.09977 | 0.0699 | 0.1174 | 0.0883 |
+| loop_lag | lag_z_minus | 0.1634 | 0.1468 | 0.1688 | 0.1431 |
+| loop_lag | lag_y_minus | -0.01655 | 0.05221 | 0.03167 | 0.01828 |
+| loop_lag | lag_x_minus | 0.1417 | 0.09107 | 0.1386 | 0.1163 |
+| loop_lag | lag_tau | 0.0201 | 0.07834 | 0.03791 | 0.03106 |
+| loop_lag | tau_ns | 3.294 | 3.902 | 2.603 | 3.901 |
+| loop_lag | scroll_mhz | 45.53 | 38.44 | 57.62 | 38.45 |
+| loop_lag | sign_delay_ns | 1.942 | 1.822 | 1.687 | 1.861 |
+| loop_lag | sign_delay_tau | 0.5894 | 0.4669 | 0.6481 | 0.4769 |
+| loop_lag | sign_delay_rise_ns | 1.77 | 1.589 | 1.52 | 1.664 |
+| loop_lag | sign_delay_fall_ns | 1.942 | 1.822 | 1.687 | 1.861 |
+| loop_lag | sign_trip_mv | -0.32 | -2.705 | -1.306 | -1.318 |
 | sa_comp | kick_mv | 0.1029 | 0.007416 | 0.06477 | 0.0519 |
 | sa_comp | kick_peak_mv | 0.9218 | 0.9851 | 1.183 | 0.9436 |
 | sa_comp | kick_diff_mv | 0.7881 | 0.6424 | 0.8434 | 0.6623 |
@@ -156,6 +222,13 @@ The status is the one signoff gives over the four corners.
 | vu_ref_start | iun_ua | 13.28 | 9.688 | 13.1 | 10.03 |
 | vu_ref_start | idd_ua | 52.66 | 38.29 | 51.72 | 39.94 |
 | vu_ref_start | idd_off_ua | 0.002342 | 0.02658 | 0.003924 | 0.003476 |
+| offsets | vs_offset_mv | -1.205 | -1.577 | -1.855 | -1.946 |
+| offsets | ic_trip_mv | 3.553e-12 | -5.218e-12 | 1.288e-11 | 8.327e-12 |
+| offsets | copy_trip_mv | 4.523 | 4.106 | 4.759 | 4.462 |
+| offsets | stb_trip_mv | 3.899 | 3.737 | 4.201 | 3.952 |
+| offsets | vm_load_ua | 0.4359 | 0.4682 | 0.637 | 0.4857 |
+| offsets | vm_shift_mv | 1.11 | 0.709 | 0.834 | 0.7529 |
+| offsets | vm_v | 0.682 | 0.6545 | 0.7062 | 0.6759 |
 
 ## Runs that failed
 
