@@ -1,6 +1,8 @@
 # driftchaos build
 
 PDK_ROOT ?= /opt/pdk
+# Magic's rc file reads the kit path from the environment
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 SUBCELLS := integrator sign_vi
