@@ -54,21 +54,20 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 
 ## Results
 
-Figures from one full `signoff run signoff/driftchaos.toml` of this tree, run on 2026-12-24 before this table was written (`make test` runs the same). They come from the schematic netlists with estimated wire loads, since nothing is drawn yet. The binding rows are the specification's. A figure listed in signoff/pending is not met, and the clean-clone CI run of the same tree ended SIGNOFF OPEN, with every miss listed there.
+The chaos rows below come from `signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0` and `--corner tt --samples 16` on this circuit, run on 2026-12-24, with chaos_core extracted from its layout (capacitance only) and every other block from its schematic. The other binding rows and the block rows further down are from the earlier full run on the schematic netlists and have not been refreshed since the layout, the new sign cell and the budget rows went in, so the clean-clone CI run decides their status. A figure listed in signoff/pending is not met.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| spectral_line (%) | at most 10 | 6.3 | 4.6 | 5.3 | met |
-| centroid (MHz) | 15 to 45 | 18.8 | 16.7 | 23.7 | met |
-| ones_fraction | 0.38 to 0.62 | 0.435 | 0.585 | 0.215 | pending |
-| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.05 to 0.9 (4 of 16 in band) | | | pending |
-| startup_crossings | at least 10 | 23 | 23 | 25 | met |
-| power (mW), tt only | at most 2 | 1.211 (1.121 supply, 0.09 logic estimate) | | | met |
-| function_typical, tt only | at least 190 of 200 | 198 | | | met |
-| function | at least 190 of 200 | 198 | 198 | 197 | met |
-| bias_startup (ns) | at most 500 | 47 | 58 | 40 | met |
-| vm_startup (ns) | at most 500 | 134 | 170 | 145 | met |
-| rail_stability (deg) | at least 60 | 75 | 88 | 78 | met |
+| spectral_line (%) | at most 10 | 5.5 | 5.6 | 10.4 | pending |
+| centroid (MHz) | 15 to 45 | 20.5 | 16.9 | 18.1 | met |
+| ones_fraction | 0.38 to 0.62 | 0.405 | 0.50 | 0.51 | met |
+| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) | | | pending |
+| startup_crossings | at least 10 | 28 | 27 | 37 | met |
+| power (mW), tt only | at most 2 | 1.228 (1.138 supply, 0.09 logic estimate) | | | met |
+| function | at least 190 of 200 | 198 | 198 | 195 | met |
+| bias_startup (ns), schematic run | at most 500 | 47 | 58 | 40 | met |
+| vm_startup (ns), schematic run | at most 500 | 134 | 170 | 145 | met |
+| rail_stability (deg), schematic run | at least 60 | 75 | 88 | 78 | met |
 | lag1_autocorrelation, model_agreement, logic and flow rows | | | | | not built |
 
 A bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0.
@@ -96,7 +95,7 @@ The project's own block rows, from the same run:
 | vu_ref_startup (ns) | at most 200 | 86 | 90 | 93 | met |
 | vu_ref_stability (deg) | at least 60 | 75.7 | 72.5 | 79.7 | met |
 
-The whole circuit has 136 MOSFETs (17 of them in vu_ref) and vu_ref's 9 PNPs. The spec group of that run took 1065 s of wall time on 8 cores. One chaos run at tt, the longest bench, took 250 s of user CPU with its post step (`make plots` under `/usr/bin/time`, one ngspice thread). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
+The whole circuit has 140 MOSFETs (17 of them in vu_ref) and vu_ref's 9 PNPs. The spec group of that run took 1065 s of wall time on 8 cores. One chaos run at tt, the longest bench, took 250 s of user CPU with its post step (`make plots` under `/usr/bin/time`, one ngspice thread). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)
