@@ -50,19 +50,16 @@ layout-plot: layout
 # Post steps run as python3 from PATH, so the venv goes first.
 CONFIGS := signoff/chaos_core.toml signoff/driftchaos.toml
 
+SIGNOFF_ALL = status=0; for config in $(CONFIGS); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
+	done
+
 test: all venv
 	$(VENV)/bin/python -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
-	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
-	exit $$status
+	@$(SIGNOFF_ALL); echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff: all venv
-	@status=0; for config in $(CONFIGS); do \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
-	done; \
-	exit $$status
+	@$(SIGNOFF_ALL); exit $$status
 
 # Python packages of requirements.txt, in the same venv that .ci/run makes
 venv: $(VENV)/.installed
