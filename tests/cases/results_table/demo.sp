@@ -1,0 +1,3 @@
+demo deck for the results table test
+.include top.spice
+.end

@@ -1,0 +1,2 @@
+* top level of the demo
+xcore a b core
