@@ -6,7 +6,7 @@ ngspice's devices make no noise in a transient run, so the noise that starts and
 
 The bench is benches/noise.sp with its post step benches/noise_post.py (signoff bench `noise`). The core sits on its own bias, rail and vu_ref, as in core_a. z and y are held at vm and x at one Vu either side of vm, each by a DC source through a noiseless 1 ohm sense resistor. Vu is found first, as in core_a, as the x at which vs returns to vm. The equilibria are unstable, so we open the loop at the states rather than let the linear loop ring. The noise current in each sense resistor is then what that state equation receives, and the noise at vs against vm is what the copies, the sign current and RS leave on the summing node. The band is 1 MHz to 200 MHz. The sparse solver is named in the deck, because KLU breaks `.noise`.
 
-A one-resistor deck first checked that res_high_po makes noise in `.noise`. One W = 1.41 um, L = 1.45 um segment (612 ohm at tt) read 3.18 nV/rtHz, which is the 4kTR of 612 ohm, flat from 1 MHz to 100 MHz.
+A one-resistor deck first checked that res_high_po makes noise in `.noise`. One W = 1.41 um, L = 1.45 um segment (612 ohm at tt) read 3.18 nV/rtHz, which is the 4kTR of 612 ohm, at 1 MHz and at 10 MHz alike.
 
 The post step turns the spectra into these figures, each for the worse of the two equilibria:
 
