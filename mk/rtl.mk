@@ -5,7 +5,7 @@ VVP ?= vvp
 RTL_FLAGS := -g2012 -Wall
 RTL_BUILD := build/rtl
 
-RTL_SOURCES := rtl/trng_ctrl.sv
+RTL_SOURCES := rtl/trng_health_pkg.sv rtl/trng_health.sv rtl/trng_ctrl.sv
 RTL_BENCH := tests/rtl/tb_trng_ctrl.sv
 
 .PHONY: rtl rtl-bench rtl-clean

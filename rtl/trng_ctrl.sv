@@ -17,7 +17,6 @@ module trng_ctrl (
 );
 
   localparam int unsigned WARMUP_CLOCKS = 16;
-  localparam logic HEALTH_FAIL_STUB = 1'b0;
 
   logic       clear_n;
   logic [1:0] en_sync;
@@ -26,7 +25,6 @@ module trng_ctrl (
   logic       health_fail;
 
   assign clear_n     = rst_n & en;
-  assign health_fail = HEALTH_FAIL_STUB;
   assign warmup_done = warmup_count == WARMUP_CLOCKS - 1;
 
   // Enable synchroniser
@@ -47,6 +45,15 @@ module trng_ctrl (
       bit_valid <= warmup_done && !alarm && !health_fail;
     end
   end
+
+  // Health tests
+  trng_health health (
+      .clk    (clk),
+      .clear_n(clear_n),
+      .test   (en_sync[1] && warmup_done),
+      .raw    (raw),
+      .fail   (health_fail)
+  );
 
   // Bit register
   always_ff @(negedge clk or negedge rst_n) begin

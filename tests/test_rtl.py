@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "trng_ctrl.sv"
+HEALTH = [ROOT / "rtl" / "trng_health_pkg.sv", ROOT / "rtl" / "trng_health.sv"]
 BENCH = ROOT / "tests" / "rtl" / "tb_trng_ctrl.sv"
 COSIM = ROOT / "spice" / "trng_ctrl_cosim.spice"
 
@@ -46,7 +47,7 @@ def compile_sources(sources, output, top):
 
 def run_bench(design, tmp_path):
     image = tmp_path / "tb_trng_ctrl.vvp"
-    compile_sources([design, BENCH], image, "tb_trng_ctrl")
+    compile_sources(HEALTH + [design, BENCH], image, "tb_trng_ctrl")
     result = subprocess.run(
         [tool("vvp"), "-n", str(image)],
         capture_output=True, text=True, timeout=RUN_TIMEOUT_S,
@@ -98,11 +99,14 @@ def test_bench_catches_fault(tmp_path, original, fault):
 
 def test_cosim_port_order(tmp_path):
     image = tmp_path / "trng_ctrl.vvp"
-    compile_sources([RTL], image, "trng_ctrl")
+    compile_sources(HEALTH + [RTL], image, "trng_ctrl")
     text = image.read_text()
 
-    assert re.findall(r'\.scope module, "(\w+)"', text) == ["trng_ctrl"]
-    ports = re.findall(r'\.port_info \d+ /(INPUT|OUTPUT|INOUT) 1 "(\w+)"', text)
+    # Top scopes name no parent scope after their file and line numbers
+    tops = re.findall(r'^(S_\w+) \.scope module, "(\w+)" "\w+" \d+ \d+;$', text, re.MULTILINE)
+    assert [name for _, name in tops] == ["trng_ctrl"]
+    top_scope = text.split(tops[0][0] + " .scope module", 1)[1].split("\nS_", 1)[0]
+    ports = re.findall(r'\.port_info \d+ /(INPUT|OUTPUT|INOUT) 1 "(\w+)"', top_scope)
     assert ports == [("INPUT", name) for name in INPUTS] + [("OUTPUT", name) for name in OUTPUTS]
 
     instances = re.findall(r"^a\w*\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+trng_ctrl_vlog\b",
