@@ -18,7 +18,7 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
             |   +-- RS --+   twins of the same currents -> vm             |
             +-------------------------------------------|------------------+
   CLK ----------------------------> sa_comp (clock buffer, StrongARM, SR latch) <- x, vm -> RAW
-  RST_N, EN, RAW --> trng_ctrl (enable synchroniser, warm-up, bit register) --> BIT, BIT_VALID, ALARM
+  RST_N, EN, RAW --> trng_ctrl (enable synchroniser, warm-up, health tests, bit register) --> BIT, BIT_VALID, ALARM
 ```
 
 ## How it works
@@ -50,7 +50,7 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 | CLK | in | 10 MHz sampling clock; the comparator decides on the rising edge |
 | BIT | out | raw bit, changes on the falling edge after its decision |
 | BIT_VALID | out | high from 16 clocks after the later of reset release and the synchronised rise of EN; low in reset, while EN is low and while ALARM is set |
-| ALARM | out | health alarm, sticky until reset (the health tests are not built yet, so it is held low) |
+| ALARM | out | health alarm, sticky until reset: raised by the repetition-count or the adaptive-proportion test |
 
 ## Results
 

@@ -350,3 +350,11 @@ Extracted, on the tree with the new sign cell and the drawn core, the servo was 
 
 The offsets bench showed every half unit tripping about 4.5 mV above the replica, because the kit's threshold depends on the finger width (offsets, `copy_trip_mv` 4.4 to 4.6 mV). Drawing the replica, the integrating units and the sign inverter's first stage as two fingers of the half unit's width took the copies' trips to 0.0 and -0.3 mV and the summing-node offset from -1.9 to +0.3 mV at tt, and kept the sign trip at -0.25 to -0.36 mV (offsets, sign_vi, schematic). The chaos bench on the extracted core then read a line of 66.5%, 5.6% and 2.0% and a ones fraction of 0.51, 0.555 and 0.12 at tt, slow_cold and fast_hot, so the change was not adopted for the same reason as the servo. It is the first step of the offset work once a is at its budget.
 
+
+## Health tests and the logic flow
+
+The repetition-count and adaptive-proportion tests (NIST SP 800-90B, section 4.4) run in trng_health on every bit that trng_ctrl takes after the warm-up. For a claimed min-entropy of 0.5 bit per bit and a false-alarm rate of 2^-20, tools/health_cutoffs.py gives a repetition cutoff of 41 and a proportion cutoff of 793 in a window of 1024, and writes them to rtl/trng_health_pkg.sv. The failing bit raises ALARM on the edge that takes it, so it is never strobed as valid.
+
+The bench (benches/logic.sh, tests/rtl/tb_trng_health.sv) compares ALARM and BIT_VALID on every edge with a behavioural model of both tests. Sources are seeded in tests/rtl/health_source.sv until the jerk model can drive RAW through the same ports. With `signoff sim signoff/driftchaos.toml logic --corner tt`, a good source ran 200,001 bits without an alarm, a stuck source failed at its 41st tested bit, a source with 0.9 ones at bit 230 (a run of 41 ones), a periodic source of nine ones and a zero at bit 881, and a source with exactly 793 matches in its second window on that window's last bit. Note that a source alternating 0 and 1 passes both tests.
+
+The stock ORFS flow (flow/run_flow.sh, slow and fast sky130hd libraries, 5% derate, 10 MHz) gave with `signoff sim signoff/driftchaos.toml flow --corner tt` no routing, DRC or antenna violations, a setup slack of 27.4 ns and a hold slack of 0.17 ns. The placed logic covers 2238 um2 of cells on a 100 um by 100 um die and draws 0.041 mW at the slow corner and 0.058 mW at the fast corner, with the flow's default activity.
