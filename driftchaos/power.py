@@ -4,7 +4,9 @@ import numpy as np
 
 from driftchaos import MeasurementError
 
-LOGIC_CURRENT = 50e-6
+# The flow bench's power of the logic at its fast library (0.0575 mW at 1.95 V, OpenSTA's
+# default switching activity), taken as a current, so it stays an estimate
+LOGIC_CURRENT = 29.5e-6
 
 
 def power_mw(time, vdd, idd, start, stop):
@@ -30,5 +32,5 @@ def power_mw(time, vdd, idd, start, stop):
 
 
 def logic_estimate_mw(vdd, current=LOGIC_CURRENT):
-    """The logic's current budget at the corner's vdd, to be printed as an estimate."""
+    """The logic's current from the flow at the corner's vdd, to be printed as an estimate."""
     return float(vdd) * current * 1e3

@@ -8,6 +8,8 @@ results=$work/results/sky130hd/trng_ctrl/base
 logs=$work/logs/sky130hd/trng_ctrl/base
 reports=$work/reports/sky130hd/trng_ctrl/base
 out=${SIGNOFF_DIR:-$work}
+# A fresh work folder each run, so no step is taken from an earlier one
+rm -rf "$work"
 mkdir -p "$work" "$out"
 
 nice -n 10 make -C "${FLOW_HOME:-/opt/orfs/flow}" DESIGN_CONFIG="$root/flow/config.mk" \

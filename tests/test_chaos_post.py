@@ -69,14 +69,14 @@ def test_post_known_answer(chaos_raw):
 
 
 def test_logic_estimate_follows_the_supply(fast_supply_raw, capsys):
-    # The logic levels are read at vdd/2 and the logic's budget is 50 uA at 1.89 V
+    # The logic levels are read at vdd/2 and the logic's current is 29.5 uA
     path, answers = fast_supply_raw
     code, out, err = run_post(["--raw", path], capsys)
     assert code == 0, err
     found = figures(out)
     check(found, answers)
-    assert found["power_logic_estimate_mw"] == pytest.approx(0.0945, rel=1e-4)
-    assert found["power_mw"] == pytest.approx(1.6065, rel=1e-3)
+    assert found["power_logic_estimate_mw"] == pytest.approx(0.055755, rel=1e-4)
+    assert found["power_mw"] == pytest.approx(1.89 * 0.8 + 0.055755, rel=1e-3)
 
 
 def test_parked_core_has_no_function(parked_raw, capsys):

@@ -47,7 +47,7 @@ def test_window_not_covered():
 
 
 def test_logic_estimate():
-    assert logic_estimate_mw(1.8) == pytest.approx(0.09, rel=1e-12)
-    assert logic_estimate_mw(1.71) == pytest.approx(0.0855, rel=1e-12)
-    assert logic_estimate_mw(1.89) == pytest.approx(0.0945, rel=1e-12)
+    assert logic_estimate_mw(1.8) == pytest.approx(0.0531, rel=1e-12)
+    assert logic_estimate_mw(1.71) == pytest.approx(0.050445, rel=1e-12)
+    assert logic_estimate_mw(1.89) == pytest.approx(0.055755, rel=1e-12)
     assert logic_estimate_mw(1.8, current=100e-6) == pytest.approx(0.18, rel=1e-12)
