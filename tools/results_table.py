@@ -137,7 +137,9 @@ def table(rows, benches, drawn, values, pending, config_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    parser.add_argument("values", type=Path, nargs="+",
+                        help="spec/values.csv of signoff runs; a row is taken whole from the last "
+                             "file that has it")
     parser.add_argument("--config", type=Path, default=Path("signoff/driftchaos.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--run", required=True, help="the run, as the datasheet names it")
@@ -145,10 +147,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     rows, benches, drawn = load_config(args.config)
-    values = read_values(args.values)
-    unknown = sorted(set(values) - {row["name"] for row in rows})
-    if unknown:
-        sys.exit(f"error: {args.values} has rows the configuration lacks: {', '.join(unknown)}")
+    values = {}
+    for path in args.values:
+        found = read_values(path)
+        unknown = sorted(set(found) - {row["name"] for row in rows})
+        if unknown:
+            sys.exit(f"error: {path} has rows the configuration lacks: {', '.join(unknown)}")
+        values.update(found)
     text = (f"{BEGIN}\nWritten by tools/results_table.py from {args.run}.\n\n"
             + table(rows, benches, drawn, values, pending_keys(args.pending), args.config.stem)
             + f"\n{END}")
