@@ -20,6 +20,7 @@ module jerk_model (
     real delta      = 1.0;    // sign current above the trip over that below
     real width      = 0.02;   // sign transition width (Vu)
     real lag        = 0.0;    // pole at vs (tau)
+    real sign_lag   = 0.0;    // delay of the sign path, as a pole (tau)
     real leak       = 0.0;    // 1 / integrator DC gain
     real trip       = 0.0;    // sign trip offset (Vu)
     real offset     = 0.0;    // summing-node offset (Vu)
@@ -30,7 +31,7 @@ module jerk_model (
     real x_start    = 0.1;
     int  seed       = 1;
 
-    real x, y, z, u;
+    real x, y, z, u, s;
     real high, low;
     int  steps;
     real dt;
@@ -54,16 +55,17 @@ module jerk_model (
     endfunction
 
     // summing node before the pole at vs
-    function automatic real drive(real xs, real ys, real zs);
+    function automatic real drive(real xs, real ys, real zs, real ss);
         return zs + k_y * sat_y * tanh_r(ys / sat_y) + k_x * sat_x * tanh_r(xs / sat_x)
-               - sign_current(xs) + offset;
+               - ((sign_lag > 1.0e-6) ? ss : sign_current(xs)) + offset;
     endfunction
 
-    // x' = y - e x, y' = z - e y, z' = -a u - e z, lag u' = drive - u
-    task automatic rate(input real xs, ys, zs, us,
-                        output real dx, dy, dz, du);
+    // x' = y - e x, y' = z - e y, z' = -a u - e z, lag u' = drive - u, sign_lag s' = f(x) - s
+    task automatic rate(input real xs, ys, zs, us, ss,
+                        output real dx, dy, dz, du, ds);
         real d;
-        d = drive(xs, ys, zs);
+        d = drive(xs, ys, zs, ss);
+        ds = (sign_lag > 1.0e-6) ? (sign_current(xs) - ss) / sign_lag : 0.0;
         dx = ys - leak * xs;
         dy = zs - leak * ys;
         if (lag > 1.0e-6) begin
@@ -76,18 +78,22 @@ module jerk_model (
     endtask
 
     task automatic rk4_step();
-        real k1x, k1y, k1z, k1u, k2x, k2y, k2z, k2u;
-        real k3x, k3y, k3z, k3u, k4x, k4y, k4z, k4u;
+        real k1x, k1y, k1z, k1u, k1s, k2x, k2y, k2z, k2u, k2s;
+        real k3x, k3y, k3z, k3u, k3s, k4x, k4y, k4z, k4u, k4s;
         real h;
         h = 0.5 * dt;
-        rate(x, y, z, u, k1x, k1y, k1z, k1u);
-        rate(x + h * k1x, y + h * k1y, z + h * k1z, u + h * k1u, k2x, k2y, k2z, k2u);
-        rate(x + h * k2x, y + h * k2y, z + h * k2z, u + h * k2u, k3x, k3y, k3z, k3u);
-        rate(x + dt * k3x, y + dt * k3y, z + dt * k3z, u + dt * k3u, k4x, k4y, k4z, k4u);
+        rate(x, y, z, u, s, k1x, k1y, k1z, k1u, k1s);
+        rate(x + h * k1x, y + h * k1y, z + h * k1z, u + h * k1u, s + h * k1s,
+             k2x, k2y, k2z, k2u, k2s);
+        rate(x + h * k2x, y + h * k2y, z + h * k2z, u + h * k2u, s + h * k2s,
+             k3x, k3y, k3z, k3u, k3s);
+        rate(x + dt * k3x, y + dt * k3y, z + dt * k3z, u + dt * k3u, s + dt * k3s,
+             k4x, k4y, k4z, k4u, k4s);
         x = x + dt / 6.0 * (k1x + 2.0 * k2x + 2.0 * k3x + k4x);
         y = y + dt / 6.0 * (k1y + 2.0 * k2y + 2.0 * k3y + k4y);
         z = z + dt / 6.0 * (k1z + 2.0 * k2z + 2.0 * k3z + k4z);
         u = u + dt / 6.0 * (k1u + 2.0 * k2u + 2.0 * k3u + k4u);
+        s = s + dt / 6.0 * (k1s + 2.0 * k2s + 2.0 * k3s + k4s);
         x = x + noise * $sqrt(dt) * gaussian();
     endtask
 
@@ -117,6 +123,7 @@ module jerk_model (
         y = 0.0;
         z = 0.0;
         u = 0.0;
+        s = 0.0;
         rng = 64'h9E3779B97F4A7C15 ^ longint'(seed);
         have_spare = 1'b0;
         spare = 0.0;
@@ -132,6 +139,7 @@ module jerk_model (
         void'($value$plusargs("delta=%f", delta));
         void'($value$plusargs("width=%f", width));
         void'($value$plusargs("lag=%f", lag));
+        void'($value$plusargs("sign_lag=%f", sign_lag));
         void'($value$plusargs("leak=%f", leak));
         void'($value$plusargs("trip=%f", trip));
         void'($value$plusargs("offset=%f", offset));
