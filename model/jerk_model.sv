@@ -27,7 +27,7 @@ module jerk_model (
     // Placeholder until the .noise estimate lands: 1 mV rms per sqrt(tau) at Vu = 100 mV.
     real noise      = 0.01;   // rms kick on x per sqrt(tau) (Vu)
     real sample_ns  = 100.0;
-    real step_tau   = 0.02;
+    real step_tau   = 0.04;
     real x_start    = 0.1;
     int  seed       = 1;
 

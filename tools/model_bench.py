@@ -1,0 +1,123 @@
+"""Fit the jerk model from fresh block simulations at one corner, then run it.
+
+A command bench of signoff: every deck is written here, includes $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and runs in $SIGNOFF_DIR. Nothing is kept between runs.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from driftchaos import MeasurementError, model
+
+# library cells that the netlist of chaos_core leaves out, simulated as their schematics
+SCHEMATICS = ("bias_cgm", "vu_ref", "vm_replica")
+BLOCKS = ("sign_vi", "integrator", "core_a", "loop_lag", "offsets")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# Placeholder until the .noise estimate lands, in Vu per square root of tau.
+NOISE = 0.01
+
+
+def write_deck(block, folder):
+    lines = (ROOT / "benches" / f"{block}.sp").read_text().splitlines()
+    body = [line.replace("../build/", f"{ROOT}/build/") for line in lines[1:]]
+    deck = [f"{block} for the model fit at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+    deck += [f".include {ROOT}/build/xschem/{cell}.spice" for cell in SCHEMATICS] + body
+    path = folder / f"{block}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def simulate(block, folder):
+    deck = write_deck(block, folder)
+    log = folder / f"{block}.log"
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasurementError(f"{block} failed (exit {code}), see {log}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def saturation(weight_1, weight_2):
+    """Level S of K S tanh(v/S) whose slope falls from weight_1 at 1 Vu to weight_2 at 2 Vu."""
+    ratio = weight_2 / weight_1
+    if ratio >= 0.999:
+        return 1.0e3
+    low, high = 0.3, 1.0e3
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        slope = (math.cosh(1 / middle) / math.cosh(2 / middle)) ** 2
+        low, high = (middle, high) if slope < ratio else (low, middle)
+    return middle
+
+
+def fit(folder):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(BLOCKS, pool.map(lambda block: simulate(block, folder), BLOCKS)))
+    sign, integ, core, lag, offsets = (runs[block] for block in BLOCKS)
+    vu_mv = core["vu_mv"]
+
+    def mean_weight(state, level):
+        return 0.5 * (core[f"a_{state}_plus{level}"] + core[f"a_{state}_minus{level}"])
+
+    a = mean_weight("z", 1)
+    parameters = {
+        "a": a,
+        "tau_ns": integ["tau_ns"],
+        "k_y": mean_weight("y", 1) / a,
+        "k_x": mean_weight("x", 1) / a,
+        "sat_y": saturation(mean_weight("y", 1), mean_weight("y", 2)),
+        "sat_x": saturation(mean_weight("x", 1), mean_weight("x", 2)),
+        "delta": sign["delta"],
+        "width": max(sign["width_mv"], 0.1) / vu_mv,
+        "lag": lag["lag_tau"],
+        "sign_lag": lag["sign_delay_tau"],
+        "leak": 1.0 / integ["dc_gain"],
+        "trip": sign["trip_mv"] / vu_mv,
+        "offset": offsets["vs_offset_mv"] / vu_mv,
+        "noise": NOISE,
+        "seed": int(os.environ.get("SIGNOFF_SEED", "1") or 1),
+    }
+    return parameters, vu_mv
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bits-short", type=int, default=100_000)
+    parser.add_argument("--bits-long", type=int, default=1_000_000)
+    options = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        parameters, vu_mv = fit(folder)
+        print(f"vu_mv = {vu_mv:.6g}")
+        for key, value in parameters.items():
+            print(f"fit_{key} = {value:.6g}")
+        result = model.figures(parameters, folder, options.bits_short, options.bits_long)
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
