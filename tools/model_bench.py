@@ -16,11 +16,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from driftchaos import MeasurementError, model
+from driftchaos import MeasurementError, model, spectrum
+from driftchaos.waveform import WaveformError, read_raw
 
 # library cells that the netlist of chaos_core leaves out, simulated as their schematics
 SCHEMATICS = ("bias_cgm", "vu_ref", "vm_replica")
 BLOCKS = ("sign_vi", "integrator", "core_a", "loop_lag", "offsets")
+# whole circuit for the agree bench: 3 us settling and a 10 us window
+AGREE_START_NS = 3000.0
+AGREE_WINDOW_NS = 10_000.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Placeholder until the .noise estimate lands, in Vu per square root of tau.
@@ -29,7 +33,11 @@ NOISE = 0.01
 
 def write_deck(block, folder):
     lines = (ROOT / "benches" / f"{block}.sp").read_text().splitlines()
-    body = [line.replace("../build/", f"{ROOT}/build/") for line in lines[1:]]
+    body = [line.replace("../", f"{ROOT}/") if line.startswith(".include") else line
+            for line in lines[1:]]
+    if block == "chaos":
+        stop = (AGREE_START_NS + AGREE_WINDOW_NS + 300.0) / 1000.0
+        body = [re.sub(r"^tran 0.1n \S+", f"tran 0.1n {stop:g}u", line) for line in body]
     deck = [f"{block} for the model fit at {os.environ.get('SIGNOFF_CORNER', 'tt')}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
@@ -69,9 +77,20 @@ def saturation(weight_1, weight_2):
     return middle
 
 
-def fit(folder):
+def circuit_centroid_mhz(folder):
+    try:
+        wave = read_raw(folder / "chaos.raw")
+    except (WaveformError, OSError) as error:
+        raise MeasurementError(f"chaos.raw: {error}")
+    x = wave.vector("x") - wave.vector("vm")
+    start = AGREE_START_NS * 1e-9
+    return spectrum.centroid_mhz(wave.time, x, start, start + AGREE_WINDOW_NS * 1e-9, 1e-10)
+
+
+def fit(folder, whole_circuit=False):
+    blocks = (("chaos",) if whole_circuit else ()) + BLOCKS
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(BLOCKS, pool.map(lambda block: simulate(block, folder), BLOCKS)))
+        runs = dict(zip(blocks, pool.map(lambda block: simulate(block, folder), blocks)))
     sign, integ, core, lag, offsets = (runs[block] for block in BLOCKS)
     vu_mv = core["vu_mv"]
 
@@ -99,13 +118,27 @@ def fit(folder):
     return parameters, vu_mv
 
 
+def agree(folder):
+    parameters, _ = fit(folder, whole_circuit=True)
+    circuit = circuit_centroid_mhz(folder)
+    centroid = model.centroid_mhz(parameters, folder, AGREE_WINDOW_NS)
+    print(f"circuit_centroid_mhz = {circuit:.6g}")
+    print(f"model_centroid_mhz = {centroid:.6g}")
+    print(f"centroid_error_pct = {100.0 * abs(centroid - circuit) / circuit:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bits-short", type=int, default=100_000)
     parser.add_argument("--bits-long", type=int, default=1_000_000)
+    parser.add_argument("--agree", action="store_true",
+                        help="compare the model's centroid with one whole-circuit run")
     options = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        if options.agree:
+            agree(folder)
+            return 0
         parameters, vu_mv = fit(folder)
         print(f"vu_mv = {vu_mv:.6g}")
         for key, value in parameters.items():
