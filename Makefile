@@ -16,7 +16,7 @@ VENV_BASE ?= /usr/bin/python3
 CHAOS_RAW := $(BUILD)/signoff/driftchaos.sim.chaos/spec/chaos/tt/chaos.raw
 PLOTS := $(BUILD)/plots
 
-.PHONY: all netlist layout layout-plot test signoff clean venv chaos-typical plots crossings
+.PHONY: all netlist layout layout-plot test signoff clean venv chaos-typical plots crossings model
 
 all: netlist rtl layout
 
@@ -69,6 +69,12 @@ $(VENV)/.installed: requirements.txt
 	$(VENV_BASE) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
+
+# Model bench and agree bench at the three corners, fitted from fresh block runs
+model: all venv
+	$(VENV)/bin/python -c "from driftchaos import model; model.build()"
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/driftchaos.toml model --corner tt,slow_cold,fast_hot -j 2 --samples 0 --out $(BUILD)/model_sim
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/driftchaos.toml agree --corner tt,slow_cold,fast_hot -j 1 --samples 0 --out $(BUILD)/agree_sim
 
 # Main job: chaos bench at typical, with attractor and spectrum plots in build/plots.
 # A missed row still gives figures and plots, and then fails the target.

@@ -1,5 +1,6 @@
 """Verilator runs of the real-number jerk model and the figures drawn from them."""
 
+import fcntl
 import math
 import resource
 import subprocess
@@ -22,10 +23,17 @@ SETTLE_NS = 2000.0
 
 def build():
     """Verilate the model on one thread unless the binary is newer than its sources."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    # Corners run side by side, so one of them builds while the others wait.
+    with open(BUILD.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _build()
+
+
+def _build():
     newest = max(SOURCE.stat().st_mtime, HARNESS.stat().st_mtime)
     if BINARY.exists() and BINARY.stat().st_mtime > newest:
         return BINARY
-    BUILD.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--cc", "--exe", "--build", "-O3", "--threads", "1", "-j", "1",
                "-CFLAGS", "-O2", "-Mdir", str(BUILD), "-o", BINARY.name, str(SOURCE), str(HARNESS)]
     result = subprocess.run(command, capture_output=True, text=True)

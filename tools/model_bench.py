@@ -20,7 +20,7 @@ from driftchaos import MeasurementError, model, spectrum
 from driftchaos.waveform import WaveformError, read_raw
 
 # library cells that the netlist of chaos_core leaves out, simulated as their schematics
-SCHEMATICS = ("bias_cgm", "vu_ref", "vm_replica")
+SCHEMATICS = ("bias_cgm", "vu_ref", "vm_replica", "sa_comp")
 BLOCKS = ("sign_vi", "integrator", "core_a", "loop_lag", "offsets")
 # whole circuit for the agree bench: 3 us settling and a 10 us window
 AGREE_START_NS = 3000.0
