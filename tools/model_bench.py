@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +34,7 @@ def write_deck(block, folder):
     lines = (ROOT / "benches" / f"{block}.sp").read_text().splitlines()
     body = [line.replace("../", f"{ROOT}/") if line.startswith(".include") else line
             for line in lines[1:]]
+    body = [line.replace("$ROOT", str(ROOT)) for line in body]
     if block == "chaos":
         stop = (AGREE_START_NS + AGREE_WINDOW_NS + 300.0) / 1000.0
         body = [re.sub(r"^tran 0.1n \S+", f"tran 0.1n {stop:g}u", line) for line in body]
@@ -89,8 +89,8 @@ def circuit_centroid_mhz(folder):
 
 def fit(folder, whole_circuit=False):
     blocks = (("chaos",) if whole_circuit else ()) + BLOCKS
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(blocks, pool.map(lambda block: simulate(block, folder), blocks)))
+    # one ngspice at a time, so that corners can run side by side
+    runs = {block: simulate(block, folder) for block in blocks}
     sign, integ, core, lag, offsets = (runs[block] for block in BLOCKS)
     vu_mv = core["vu_mv"]
 
