@@ -350,3 +350,11 @@ Extracted, on the tree with the new sign cell and the drawn core, the servo was 
 
 The offsets bench showed every half unit tripping about 4.5 mV above the replica, because the kit's threshold depends on the finger width (offsets, `copy_trip_mv` 4.4 to 4.6 mV). Drawing the replica, the integrating units and the sign inverter's first stage as two fingers of the half unit's width took the copies' trips to 0.0 and -0.3 mV and the summing-node offset from -1.9 to +0.3 mV at tt, and kept the sign trip at -0.25 to -0.36 mV (offsets, sign_vi, schematic). The chaos bench on the extracted core then read a line of 66.5%, 5.6% and 2.0% and a ones fraction of 0.51, 0.555 and 0.12 at tt, slow_cold and fast_hot, so the change was not adopted for the same reason as the servo. It is the first step of the offset work once a is at its budget.
 
+
+## Real-number model and its fit
+
+The model (model/jerk_model.sv) integrates the normalised core with fixed RK4 steps of 0.04 tau between sample clocks: x' = y - e x, y' = z - e y, z' = -a u - e z, with the pole at vs as lag u' = drive - u and the sign path's delay as a second pole on f(x). The drive is z + K1 S1 tanh(y/S1) + K2 S2 tanh(x/S2) - f(x) + q, where f is a tanh of the fitted width with levels 2 Delta/(1 + Delta) above the trip and 2/(1 + Delta) below it. Noise is a seeded Gaussian kick on x at every step. Its size is a placeholder of 0.01 Vu per square root of tau until the .noise estimate lands.
+
+The model bench (tools/model_bench.py) writes fresh copies of the sign_vi, integrator, core_a, loop_lag and offsets decks against the corner's netlist and maps their figures as follows: a is the mean z weight at 1 Vu, K1 and K2 the y and x weights over it, S1 and S2 the tanh levels that take each slope from its 1 Vu to its 2 Vu value, tau from integrator, e = 1/dc_gain, the lag and sign delay from loop_lag, and Delta, width and trip from sign_vi, q from offsets (all in Vu from core_a's vu_mv). It then runs 1,000,000 bits at 10 MHz (the first 100,000 give lag1_abs), 100,000 bits at 20 MHz, and 22 us of x at 0.1 ns for the centroid.
+
+Fitted at tt (`signoff sim signoff/driftchaos.toml model --corner tt --samples 0`, extracted core): a 0.555, tau 3.17 ns, K1 1.007, K2 0.907, S1 above 1000 (linear), S2 4.30 Vu, Delta 0.998, width 0.0123 Vu, lag 0.092 tau, sign delay 0.511 tau, e 0.0287, trip -0.0041 Vu, q -0.0188 Vu. Figures: lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753, centroid 17.0 MHz, 130 s of one core per million bits. The min-entropy misses because of the ones fraction, which the summing-node offset and the leak push off balance.
