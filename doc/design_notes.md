@@ -358,3 +358,11 @@ The model (model/jerk_model.sv) integrates the normalised core with fixed RK4 st
 The model bench (tools/model_bench.py) writes fresh copies of the sign_vi, integrator, core_a, loop_lag and offsets decks against the corner's netlist and maps their figures as follows: a is the mean z weight at 1 Vu, K1 and K2 the y and x weights over it, S1 and S2 the tanh levels that take each slope from its 1 Vu to its 2 Vu value, tau from integrator, e = 1/dc_gain, the lag and sign delay from loop_lag, and Delta, width and trip from sign_vi, q from offsets (all in Vu from core_a's vu_mv). It then runs 1,000,000 bits at 10 MHz (the first 100,000 give lag1_abs), 100,000 bits at 20 MHz, and 22 us of x at 0.1 ns for the centroid.
 
 Fitted at tt (`signoff sim signoff/driftchaos.toml model --corner tt --samples 0`, extracted core): a 0.555, tau 3.17 ns, K1 1.007, K2 0.907, S1 above 1000 (linear), S2 4.30 Vu, Delta 0.998, width 0.0123 Vu, lag 0.092 tau, sign delay 0.511 tau, e 0.0287, trip -0.0041 Vu, q -0.0188 Vu. Figures: lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753, centroid 17.0 MHz, 130 s of one core per million bits. The min-entropy misses because of the ones fraction, which the summing-node offset and the leak push off balance.
+
+| Corner | a | tau (ns) | K1 | K2 | S1 | S2 | Delta | width | lag | sign delay | e | trip | q |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.555 | 3.17 | 1.007 | 0.907 | linear | 4.30 | 0.998 | 0.0123 | 0.092 | 0.511 | 0.0287 | -0.0041 | -0.0188 |
+| slow_cold | 0.497 | 4.64 | 1.072 | 0.974 | linear | linear | 0.989 | 0.0064 | 0.052 | 0.420 | 0.0256 | -0.0045 | -0.0138 |
+| fast_hot | 0.530 | 2.48 | 1.074 | 0.881 | 8.04 | 2.59 | 0.994 | 0.0265 | 0.154 | 0.589 | 0.0382 | -0.0044 | -0.0157 |
+
+Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). The model figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench gives 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us).
