@@ -54,55 +54,19 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 
 ## Results
 
-The chaos rows below come from `signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0` and `--corner tt --samples 16` on this circuit, run on 2026-12-24, with chaos_core extracted from its layout (capacitance only) and every other block from its schematic. The other binding rows and the block rows further down are from the earlier full run on the schematic netlists and have not been refreshed since the layout, the new sign cell and the budget rows went in, so the clean-clone CI run decides their status. A figure listed in signoff/pending is not met.
+The table below holds every row of the specification and of the project's own budgets at each corner, with its source, and doc/datasheet.md holds the same table with the rest of the datasheet. Both are written by tools/results_table.py from the values of the runs that it names. A row that is missed stands in signoff/pending with its reason. The model, agree, noise, logic and flow figures come from those benches run alone, and the design notes give their detail.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| spectral_line (%) | at most 10 | 5.5 | 5.6 | 10.4 | pending |
-| centroid (MHz) | 15 to 45 | 20.5 | 16.9 | 18.1 | met |
-| ones_fraction | 0.38 to 0.62 | 0.405 | 0.50 | 0.51 | met |
-| ones_fraction_mismatch, 16 samples at tt | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) | | | pending |
-| startup_crossings | at least 10 | 28 | 27 | 37 | met |
-| power (mW), tt only | at most 2 | 1.228 (1.138 supply, 0.09 logic estimate) | | | met |
-| function | at least 190 of 200 | 198 | 198 | 195 | met |
-| bias_startup (ns), schematic run | at most 500 | 47 | 58 | 40 | met |
-| vm_startup (ns), schematic run | at most 500 | 134 | 170 | 145 | met |
-| rail_stability (deg), schematic run | at least 60 | 75 | 88 | 78 | met |
-| lag1_autocorrelation, model_agreement, logic and flow rows | | | | | not built |
+<!-- results: begin -->
+<!-- results: end -->
 
-A bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0.
-
-The project's own block rows, from the same run:
-
-| Row | Budget | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| integrator_tau (ns) | 1.2 to 2.1 | 3.20 | 4.64 | 2.40 | pending |
-| integrator_dc_gain | at least 100 | 35 | 39 | 26 | pending |
-| integrator_linearity (%) | at most 20 | 4.8 | 20.1 | 7.7 | pending |
-| effective_a | 0.744 to 0.856 | 0.479 | 0.466 | 0.426 | pending |
-| sign_transition (mV) | at most 5 | 0.33 | 0.30 | 1.17 | met |
-| sign_asymmetry | 0.98 to 1.02 | 0.998 | 0.989 | 0.994 | met |
-| sign_trip (mV) | -4 to 4 | -0.45 | -0.50 | -0.41 | met |
-| comparator_kick (mV), with the real node load | at most 2 | 0.058 | 0.082 | 0.025 | met |
-| comparator_resolution | 1 mV both signs | 1 | 1 | 1 | met |
-| comparator_delay (ns) | at most 20 | 2.26 | 3.17 | 1.76 | met |
-| vm_ripple (mV peak to peak) | at most 5 | 19.4 | 29.7 | 21.0 | pending |
-| rail_start_lock (starts) | 0 of 8 | 0 | 0 | 0 | met |
-| enable_toggle (early valid bits) | 0 | | 0 | 0 | met |
-| vu_ref_ir (mV) | 6.444 to 6.842 | 6.643 | 6.686 | 6.582 | met |
-| vu_ref_ir_n (mV) | 6.722 to 7.137 | 6.929 | 6.905 | 6.909 | met |
-| vu_ref_supply (uA) | at most 60 | 44.9 | 40.4 | 49.6 | met |
-| vu_ref_startup (ns) | at most 200 | 86 | 90 | 93 | met |
-| vu_ref_stability (deg) | at least 60 | 75.7 | 72.5 | 79.7 | met |
-
-The whole circuit has 140 MOSFETs (17 of them in vu_ref) and vu_ref's 9 PNPs. The spec group of that run took 1065 s of wall time on 8 cores. One chaos run at tt, the longest bench, took 250 s of user CPU with its post step (`make plots` under `/usr/bin/time`, one ngspice thread). The block benches at the corner crossings are in doc/crossings.md. The attractor and spectrum of x at tt below come from `make plots` on the same netlists (chaos bench, tt, the 3 to 23 us window, schematic netlists).
+The bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0. The attractor and spectrum of x at tt below come from `make plots` (chaos bench, tt, the 3 to 23 us window, chaos_core extracted).
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)
 
 ## Setting up and running
 
-The project needs the tools of the machine image: ngspice 45, xschem, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python packages (numpy, scipy, matplotlib and pytest) are listed in requirements.txt. Make installs them into a venv of the project's own, build/venv, the first time a target needs them, just as the CI entry does, and reuses it after that. `make venv` makes it alone.
+The project needs the tools of the machine image: ngspice 45, xschem, Icarus Verilog 13, Verilator (the model), Yosys and OpenROAD with the stock ORFS flow under `$FLOW_HOME` (the logic's flow), Magic, Netgen and KLayout (the core's layout), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python packages (numpy, scipy, matplotlib and pytest) are listed in requirements.txt. Make installs them into a venv of the project's own, build/venv, the first time a target needs them, just as the CI entry does, and reuses it after that. `make venv` makes it alone.
 
 ### The main job
 
