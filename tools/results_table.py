@@ -138,8 +138,8 @@ def table(rows, benches, drawn, values, pending, config_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, nargs="+",
-                        help="spec/values.csv of signoff runs; a row is taken whole from the last "
-                             "file that has it")
+                        help="spec/values.csv of signoff runs; a value at a corner is taken from the "
+                             "last file that has it")
     parser.add_argument("--config", type=Path, default=Path("signoff/driftchaos.toml"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--run", required=True, help="the run, as the datasheet names it")
@@ -153,7 +153,8 @@ def main(argv=None):
         unknown = sorted(set(found) - {row["name"] for row in rows})
         if unknown:
             sys.exit(f"error: {path} has rows the configuration lacks: {', '.join(unknown)}")
-        values.update(found)
+        for row, measured in found.items():
+            values.setdefault(row, {}).update(measured)
     text = (f"{BEGIN}\nWritten by tools/results_table.py from {args.run}.\n\n"
             + table(rows, benches, drawn, values, pending_keys(args.pending), args.config.stem)
             + f"\n{END}")

@@ -66,11 +66,30 @@ Every row of the specification and of the project's own budgets is below, at eac
 <!-- results: begin -->
 <!-- results: end -->
 
-NOISE_SECTION
+## Noise estimate
+
+ngspice's devices are silent in a transient run, so the noise that seeds the chaos is an estimate from `.noise` on the linearised core at its two equilibria (noise bench, extracted chaos_core, `signoff sim signoff/driftchaos.toml noise --corner tt,slow_cold,fast_hot --samples 0`). The method and every figure are in doc/noise.md.
+
+| Corner | x noise, 1 to 200 MHz (uV rms) | seed per state equation (Vu root tau) | tau for the noise to grow to one Vu, a = 0.8 | the same at the corner's fitted a |
+|---|---|---|---|---|
+| tt | 1999 | 0.0056 to 0.0085 | 78.5 | 35.0 |
+| slow_cold | 1350 | 0.0033 to 0.0056 | 88.7 | 35.9 |
+| fast_hot | 2276 | 0.0071 to 0.0094 | 75.7 | 32.9 |
+
+The device noise reaches one Vu, the size of the attractor, within about 35 to 90 tau (0.1 to 0.3 us), well inside the 100 ns times the lag at which bits are compared. This is the entropy argument for a chaotic source: the state at each sample carries device noise amplified by the positive growth rate, and a stochastic model of this kind is what AIS 31 asks of a physical source. The model still seeds a fixed 0.01 Vu root tau, which lies above these estimates (pending).
 
 ## Power and area
 
-POWER_AREA_SECTION
+| Item | Figure | Source and run |
+|---|---|---|
+| supply power of the analog blocks at tt | 1.138 mW | chaos bench at tt, chaos_core extracted (`make plots`) |
+| logic power | 0.041 mW (slow library), 0.058 mW (fast library) | flow bench, OpenSTA with its default switching activity, an estimate |
+| power row at tt | 1.191 mW, the supply plus the logic at 29.5 uA | chaos bench; the logic's share is marked as an estimate |
+| chaos_core | 154.8 x 151.6 um (23,496 um2) | Magic layout, layout/chaos_core.tcl |
+| logic cells | 2238 um2 in a 100 x 100 um die | flow bench, stock ORFS flow on sky130hd |
+| bias_cgm, vu_ref, vm_replica, sa_comp | not drawn | |
+
+The chaos_core budget of the architecture is 150 x 150 um, and the drawn core is 3% over it in each direction.
 
 ## Curves
 
@@ -81,4 +100,15 @@ POWER_AREA_SECTION
 
 The attractor and spectrum come from `make plots` (chaos bench at tt). The corner plot is written by tools/corner_plot.py from the same run as the results table, and the layout picture by `make layout-plot`.
 
-OPEN_SECTION
+## Open items
+
+Every item that is not met stands in signoff/pending with its best figure and reason. In short:
+
+- The core's a sits near 0.5 (effective_a 0.26 to 0.48 against 0.744 to 0.82) because gc RS is 0.49 to 0.61 by design and the copies lose gain away from vm. The integrator's tau (2.4 to 4.6 ns), DC gain (26 to 39) and the loop lag at fast_hot miss their budgets as well. The attempts on the core's a, leak and rail loop are in the design notes.
+- With a this low the orbit lies close to a periodic window, so the spectral line reads 10.4% at fast_hot, and the model locks on one scroll at fast_hot.
+- Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
+- The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle.
+- lag1_autocorrelation misses at slow_cold (0.390), where tau is 4.6 ns, and model_agreement misses at tt (20%) and fast_hot.
+- vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
+- The health-test bench does not yet take its bits from the model, and the model's noise is not yet sized by the noise estimate.
+- The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet.
