@@ -46,7 +46,7 @@ def main(argv=None):
         left.plot([0.15] * len(samples), samples, ".", color="tab:orange",
                   label=f"mismatch, {len(samples)} samples at tt")
     left.set_ylim(0, 1)
-    left.legend(fontsize=7, loc="lower right")
+    left.legend(fontsize=7, loc="upper right")
     panel(right, values, "lag1_autocorrelation", (0, 0.2), "|Lag-1 autocorrelation|, model")
     right.set_ylim(0, 0.5)
     figure.tight_layout()
