@@ -374,3 +374,9 @@ Fitted at tt (`signoff sim signoff/driftchaos.toml model --corner tt --samples 0
 | fast_hot | 0.530 | 2.48 | 1.074 | 0.881 | 8.04 | 2.59 | 0.994 | 0.0265 | 0.154 | 0.589 | 0.0382 | -0.0044 | -0.0157 |
 
 Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). The model figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench gives 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us).
+
+## Rail starts lock at slow_cold on the extracted core
+
+The clean-clone CI run of the previous change failed on rail_start_lock, which had passed on the schematic core. `signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0` (chaos_core extracted) showed every one of the eight starts crossing vm 49 to 50 times each way in 2 us, but with X swinging from 565 mV below vm to 487 mV above it through the second microsecond. All eight starts settle on the same cycle, which is the rail-to-rail cycle that the design review's rail-start fault describes for transconductors that stay linear far from vm. The chaos bench, which starts near vm, stays on the chaotic attractor at the same corner.
+
+The cause is that the ic outputs still have no current limit (ic_current_limit reads 14 to 21 times Is against 4). The fix is the limit device that the review names, which sits in triode in normal use. It changes the integrator and the drawn core, so it was not made in this change, and the row stands in the pending list.
