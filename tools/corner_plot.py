@@ -20,7 +20,7 @@ def panel(axis, values, row, band, title):
     corners = [corner for corner in CORNERS if corner in measured]
     if not corners:
         raise SystemExit(f"error: the run has no values of {row}")
-    axis.plot(range(len(corners)), [measured[c] for c in corners], "o", color="tab:blue",
+    axis.plot(range(len(corners)), [measured[c][0] for c in corners], "o", color="tab:blue",
               label="corner")
     axis.set_xticks(range(len(corners)), corners)
     axis.axhspan(*band, color="tab:green", alpha=0.12, label="limit")
@@ -40,8 +40,8 @@ def main(argv=None):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     panel(left, values, "ones_fraction", (0.38, 0.62), "Ones fraction, 200 bits")
-    samples = [v for where, v in values.get("ones_fraction_mismatch", {}).items()
-               if where.startswith("tt sample")]
+    samples = [v for where, found in values.get("ones_fraction_mismatch", {}).items()
+               if where.startswith("tt sample") for v in found]
     if samples:
         left.plot([0.15] * len(samples), samples, ".", color="tab:orange",
                   label=f"mismatch, {len(samples)} samples at tt")

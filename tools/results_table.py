@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -58,6 +59,10 @@ def source_of(bench_name, benches, drawn):
         return "not built"
     deck = deck_text(Path(bench["deck"]))
     loads = sorted(cell for cell in drawn if cell in deck)
+    parts = re.findall(r"build/xschem/(\w+)\.spice", deck)
+    if loads and parts:
+        return (", ".join(f"{part} schematic" for part in dict.fromkeys(parts)) + " beside "
+                + ", ".join(f"{cell} extracted" for cell in loads))
     if loads:
         return ", ".join(f"{cell} extracted" for cell in loads) + ", the rest schematic"
     return "schematic"
@@ -92,7 +97,7 @@ def read_values(path):
     values = defaultdict(dict)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values[record["row"]][record["where"]] = float(record["value"])
+            values[record["row"]].setdefault(record["where"], []).append(float(record["value"]))
     return values
 
 
@@ -112,16 +117,21 @@ def table(rows, benches, drawn, values, pending, config_name):
         measured = values.get(name, {})
         by_corner = []
         for corner in CORNERS:
-            plain = [v for where, v in measured.items() if where == corner]
-            samples = [v for where, v in measured.items() if where.startswith(f"{corner} sample")]
+            plain = [v for where, found in measured.items() if where == corner for v in found]
+            samples = [v for where, found in measured.items()
+                       if where.startswith(f"{corner} sample") for v in found]
             text = cell(plain)
             if samples:
                 inside = sum(within(row, v) for v in samples)
                 text = f"{cell(samples)} ({inside} of {len(samples)} in band)"
+            for where, found in measured.items():
+                if where.startswith(f"{corner}, "):
+                    text = f"{cell(found)} ({where.split(', ', 1)[1]})"
             by_corner.append(text)
+        every = [v for found in measured.values() for v in found]
         if not measured:
             status = "not measured"
-        elif all(within(row, v) for v in measured.values()):
+        elif all(within(row, v) for v in every):
             status = "met"
         else:
             status = "missed"

@@ -64,6 +64,58 @@ Mismatch rows run 16 fixed-seed samples at tt.
 Every row of the specification and of the project's own budgets is below, at each corner, with its source. "chaos_core extracted" means that the core was simulated from its Magic layout with capacitance extracted, and the other blocks from their schematics. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
 
 <!-- results: begin -->
+Written by tools/results_table.py from the full `signoff run signoff/driftchaos.toml` of commit f6ea5d4 (2026-12-24, 3481 s of spec on 3 cores, verdict FAIL on the fault build alone) for every transistor row, and `signoff sim` runs of the model bench (tt, then slow_cold and fast_hot), the agree bench (tt) and the logic and flow benches on the merged branches the same day. The agree bench at slow_cold and fast_hot was not finished in a recorded run, and its fast_hot figure (170%) stands in the pending list.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| spectral_line | at most 10 % | 5.546 | 5.552 | 10.37 | chaos_core extracted, the rest schematic | missed, pending |
+| centroid | 15 to 45 MHz | 20.48 | 16.92 | 18.09 | chaos_core extracted, the rest schematic | met |
+| ones_fraction | 0.38 to 0.62 | 0.405 | 0.5 | 0.51 | chaos_core extracted, the rest schematic | met |
+| ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
+| startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
+| lag1_autocorrelation | at most 0.2 | 0.06843 | 0.3897 | 0.0212 | model, fitted from the extracted core | missed, pending |
+| power | at most 2 mW | 1.228 |  |  | chaos_core extracted, the rest schematic | met |
+| model_agreement | at most 15 % | 20.33 |  |  | model against the extracted core | missed, pending |
+| min_entropy | at least 0.95 | 0.7527 | 0.8835 | 0.03051 | model, fitted from the extracted core | missed (stretch) |
+| lag1_autocorrelation_20mhz | at most 0.2 | 0.1602 | 0.5831 | 0.02186 | model, fitted from the extracted core | missed (stretch) |
+| function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
+| function | at least 190 | 198 | 198 | 195 | chaos_core extracted, the rest schematic | met |
+| bias_startup | at most 500 ns | 47.45 | 57.95 | 40.5 | chaos_core extracted, the rest schematic | met |
+| vm_startup | at most 500 ns | 138.7 | 172 | 146.7 | chaos_core extracted, the rest schematic | met |
+| rail_stability | at least 60 deg | 74.54 | 80.44 | 77.14 | chaos_core extracted, the rest schematic | met |
+| logic_bench | at most 0 | 0 |  |  | RTL (Icarus) | met |
+| logic_reset | at most 0 | 0 |  |  | RTL (Icarus) | met |
+| flow_violations | at most 0 | 0 |  |  | OpenROAD flow | met |
+| flow_setup_slack | at least 0 ns | 27.43 |  |  | OpenROAD flow | met |
+| flow_hold_slack | at least 0 ns | 0.171 |  |  | OpenROAD flow | met |
+| integrator_tau | 1.2 to 2.1 ns | 3.166 | 4.638 | 2.484 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
+| integrator_dc_gain | at least 100 | 34.84 | 39.12 | 26.18 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
+| integrator_linearity | at most 20 % | 4.791 | 20.12 | 7.729 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
+| effective_a | 0.744 to 0.82 | 0.4108 | 0.4759 | 0.2559 | chaos_core extracted, the rest schematic | missed, pending |
+| sign_transition | at most 5 mV | 1.16 | 0.6273 | 2.426 | sign_vi schematic beside chaos_core extracted | met |
+| sign_asymmetry | 0.98 to 1.02 | 0.9978 | 0.9887 | 0.9936 | sign_vi schematic beside chaos_core extracted | met |
+| sign_trip | -4 to 4 mV | -0.417 | -0.505 | -0.4265 | sign_vi schematic beside chaos_core extracted | met |
+| comparator_kick | at most 2 mV | 0.05779 | 0.08244 | 0.0249 | schematic | met |
+| comparator_resolution | at least 1 | 1 | 1 | 1 | schematic | met |
+| comparator_delay | at most 20 ns | 2.259 | 3.168 | 1.763 | schematic | met |
+| vm_ripple | at most 5 mV | 19.31 | 26.61 | 25.24 | chaos_core extracted, the rest schematic | missed, pending |
+| rail_start_lock | at most 0 | 0 | 8 | 0 | chaos_core extracted, the rest schematic | missed, pending |
+| weight_spread | at most 3 % | 43.04 | 46.39 | 78.78 | chaos_core extracted, the rest schematic | missed, pending |
+| vu | 90 to 110 mV | 101 | 112.6 | 97.81 | chaos_core extracted, the rest schematic | missed, pending |
+| copy_linearity | at most 10 % | 19.09 | 47.71 | 50.81 | integrator schematic beside chaos_core extracted | missed, pending |
+| gm_rs_spread | 0.557 to 0.6156 | 0.5863 | 0.4873 | 0.6066 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
+| loop_lag | at most 0.1 | 0.09196 | 0.05244 | 0.1535 | sign_vi schematic beside chaos_core extracted | missed, pending |
+| ic_current_limit | at most 4 | 18.01 | 20.85 | 14.3 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
+| enable_toggle | at most 0 |  | 0 | 0 | chaos_core extracted, the rest schematic | met |
+| vu_ref_ir | 6.444 to 6.842 mV | 6.643 | 6.686 | 6.582 | schematic | met |
+| vu_ref_ir_n | 6.722 to 7.137 mV | 6.929 | 6.905 | 6.909 | schematic | met |
+| vu_ref_supply | at most 60 uA | 44.93 | 40.39 | 49.55 | schematic | met |
+| vu_ref_startup | at most 200 ns | 85.8 | 89.75 | 93.16 | schematic | met |
+| vu_ref_stability | at least 60 deg | 75.73 | 72.48 | 79.69 | schematic | met |
+| summing_node_offset | -2 to 2 mV | -21.24 to 12.7 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
+| summing_node_offset_nominal | -2 to 2 mV | -1.894 | -1.559 | -1.536 | integrator schematic beside chaos_core extracted | met |
+| unit_trip_offset | -4 to 4 mV | -12.72 to 12.93 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
+| unit_trip_offset_nominal | -4 to 4 mV | 1.321e-11 | 1.454e-11 | -4.108e-12 | integrator schematic beside chaos_core extracted | met |
 <!-- results: end -->
 
 ## Noise estimate
@@ -84,7 +136,7 @@ The device noise reaches one Vu, the size of the attractor, within about 35 to 9
 |---|---|---|
 | supply power of the analog blocks at tt | 1.138 mW | chaos bench at tt, chaos_core extracted (`make plots`) |
 | logic power | 0.041 mW (slow library), 0.058 mW (fast library) | flow bench, OpenSTA with its default switching activity, an estimate |
-| power row at tt | 1.191 mW, the supply plus the logic at 29.5 uA | chaos bench; the logic's share is marked as an estimate |
+| power row at tt | 1.228 mW in the results run, which still added the earlier 50 uA logic budget; 1.191 mW with the flow's 29.5 uA | chaos bench; the logic's share is marked as an estimate |
 | chaos_core | 154.8 x 151.6 um (23,496 um2) | Magic layout, layout/chaos_core.tcl |
 | logic cells | 2238 um2 in a 100 x 100 um die | flow bench, stock ORFS flow on sky130hd |
 | bias_cgm, vu_ref, vm_replica, sa_comp | not drawn | |
