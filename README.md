@@ -54,10 +54,10 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 
 ## Results
 
-The table below holds every row of the specification and of the project's own budgets at each corner, with its source, and doc/datasheet.md holds the same table with the rest of the datasheet. Both are written by tools/results_table.py from the values of the runs that it names. A row that is missed stands in signoff/pending with its reason. The model, agree, noise, logic and flow figures come from those benches run alone, and the design notes give their detail.
+The table below holds every row of the specification and of the project's own budgets at each corner, with its source, and doc/datasheet.md holds the same table with the rest of the datasheet. Both are written by tools/results_table.py from the values of the runs that it names. A row that is missed stands in signoff/pending with its reason. The design notes give the detail of the model, agree, logic and flow benches, and doc/noise.md that of the noise estimate.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the full `signoff run signoff/driftchaos.toml` of commit f6ea5d4 (2026-12-24, 3481 s of spec on 3 cores, verdict FAIL on the fault build alone) for every transistor row, and `signoff sim` runs of the model bench (tt, then slow_cold and fast_hot), the agree bench (tt) and the logic and flow benches on the merged branches the same day. The agree bench at slow_cold and fast_hot was not finished in a recorded run, and its fast_hot figure (170%) stands in the pending list.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit f0a12b0 (2026-12-24, `make test`, 1808 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ Written by tools/results_table.py from the full `signoff run signoff/driftchaos.
 | ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
 | startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
 | lag1_autocorrelation | at most 0.2 | 0.06843 | 0.3897 | 0.0212 | model, fitted from the extracted core | missed, pending |
-| power | at most 2 mW | 1.228 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 20.33 |  |  | model against the extracted core | missed, pending |
+| power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
+| model_agreement | at most 15 % | 20.33 | 14.81 | 170.3 | model against the extracted core | missed, pending |
 | min_entropy | at least 0.95 | 0.7527 | 0.8835 | 0.03051 | model, fitted from the extracted core | missed (stretch) |
 | lag1_autocorrelation_20mhz | at most 0.2 | 0.1602 | 0.5831 | 0.02186 | model, fitted from the extracted core | missed (stretch) |
 | function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |

@@ -64,7 +64,7 @@ Mismatch rows run 16 fixed-seed samples at tt.
 Every row of the specification and of the project's own budgets is below, at each corner, with its source. "chaos_core extracted" means that the core was simulated from its Magic layout with capacitance extracted, and the other blocks from their schematics. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the full `signoff run signoff/driftchaos.toml` of commit f6ea5d4 (2026-12-24, 3481 s of spec on 3 cores, verdict FAIL on the fault build alone) for every transistor row, and `signoff sim` runs of the model bench (tt, then slow_cold and fast_hot), the agree bench (tt) and the logic and flow benches on the merged branches the same day. The agree bench at slow_cold and fast_hot was not finished in a recorded run, and its fast_hot figure (170%) stands in the pending list.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit f0a12b0 (2026-12-24, `make test`, 1808 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -74,8 +74,8 @@ Written by tools/results_table.py from the full `signoff run signoff/driftchaos.
 | ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
 | startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
 | lag1_autocorrelation | at most 0.2 | 0.06843 | 0.3897 | 0.0212 | model, fitted from the extracted core | missed, pending |
-| power | at most 2 mW | 1.228 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 20.33 |  |  | model against the extracted core | missed, pending |
+| power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
+| model_agreement | at most 15 % | 20.33 | 14.81 | 170.3 | model against the extracted core | missed, pending |
 | min_entropy | at least 0.95 | 0.7527 | 0.8835 | 0.03051 | model, fitted from the extracted core | missed (stretch) |
 | lag1_autocorrelation_20mhz | at most 0.2 | 0.1602 | 0.5831 | 0.02186 | model, fitted from the extracted core | missed (stretch) |
 | function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
@@ -120,7 +120,7 @@ Written by tools/results_table.py from the full `signoff run signoff/driftchaos.
 
 ## Noise estimate
 
-ngspice's devices are silent in a transient run, so the noise that seeds the chaos is an estimate from `.noise` on the linearised core at its two equilibria (noise bench, extracted chaos_core, `signoff sim signoff/driftchaos.toml noise --corner tt,slow_cold,fast_hot --samples 0`). The method and every figure are in doc/noise.md.
+ngspice's devices are silent in a transient run, so the noise that seeds the chaos is an estimate from `.noise` on the linearised core at its two equilibria (noise bench, extracted chaos_core, `signoff sim signoff/driftchaos.toml noise --corner tt,slow_cold,fast_hot --samples 0`). The method and every figure are in doc/noise.md. No row uses these figures, so `signoff run` and CI leave the noise bench out, and the figures come from that command run alone.
 
 | Corner | x noise, 1 to 200 MHz (uV rms) | seed per state equation (Vu root tau) | tau for the noise to grow to one Vu, a = 0.8 | the same at the corner's fitted a |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ The device noise reaches one Vu, the size of the attractor, within about 35 to 9
 |---|---|---|
 | supply power of the analog blocks at tt | 1.138 mW | chaos bench at tt, chaos_core extracted (`make plots`) |
 | logic power | 0.041 mW (slow library), 0.058 mW (fast library) | flow bench, OpenSTA with its default switching activity, an estimate |
-| power row at tt | 1.228 mW in the results run, which still added the earlier 50 uA logic budget; 1.191 mW with the flow's 29.5 uA | chaos bench; the logic's share is marked as an estimate |
+| power row at tt | 1.191 mW, the supply plus the logic at the flow's 29.5 uA | chaos bench in the results run; the logic's share is marked as an estimate |
 | chaos_core | 154.8 x 151.6 um (23,496 um2) | Magic layout, layout/chaos_core.tcl |
 | logic cells | 2238 um2 in a 100 x 100 um die | flow bench, stock ORFS flow on sky130hd |
 | bias_cgm, vu_ref, vm_replica, sa_comp | not drawn | |
@@ -160,7 +160,7 @@ Every item that is not met stands in signoff/pending with its best figure and re
 - With a this low the orbit lies close to a periodic window, so the spectral line reads 10.4% at fast_hot, and the model locks on one scroll at fast_hot.
 - Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
 - The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle.
-- lag1_autocorrelation misses at slow_cold (0.390), where tau is 4.6 ns, and model_agreement misses at tt (20%) and fast_hot.
+- lag1_autocorrelation misses at slow_cold (0.390), where tau is 4.6 ns, and model_agreement misses at tt (20.3%) and fast_hot (170%), while slow_cold agrees within 14.8%.
 - vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
 - The health-test bench does not yet take its bits from the model, and the model's noise is not yet sized by the noise estimate.
 - The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet.
