@@ -2,7 +2,7 @@
 // Each rising edge of clk integrates one sample period with fixed RK4 steps and
 // then samples the sign of x into raw_bit, like the strobed comparator.
 // Parameters come from plusargs (+a=0.78 and so on), so one build serves every
-// corner's fit. Noise is a seeded Gaussian kick on x at every step.
+// corner's fit. Noise is a seeded Gaussian kick on each state at every step.
 module jerk_model (
     input  logic clk,
     input  logic rst_n,
@@ -24,8 +24,15 @@ module jerk_model (
     real leak       = 0.0;    // 1 / integrator DC gain
     real trip       = 0.0;    // sign trip offset (Vu)
     real offset     = 0.0;    // summing-node offset (Vu)
-    // Placeholder until the .noise estimate lands: 1 mV rms per sqrt(tau) at Vu = 100 mV.
     real noise      = 0.01;   // rms kick on x per sqrt(tau) (Vu)
+    real noise_y    = 0.0;    // rms kick on y per sqrt(tau) (Vu)
+    real noise_z    = 0.0;    // rms kick on z per sqrt(tau) (Vu)
+    // With +profile=1 every copy, z included, has its own weight and tanh
+    // level on each side of vm (+k_z_plus, +sat_x_minus and so on), in place
+    // of k_y, sat_y, k_x and sat_x.
+    int  profile    = 0;
+    real weight[3][2];        // copy (z, y, x), side (plus, minus), relative to a
+    real level[3][2];         // tanh level of that copy and side (Vu)
     real sample_ns  = 100.0;
     real step_tau   = 0.04;
     real x_start    = 0.1;
@@ -54,10 +61,21 @@ module jerk_model (
         return (e - 1.0) / (e + 1.0);
     endfunction
 
+    // copy output of one state, each side with its own weight and saturation
+    function automatic real copy(int state, real v);
+        int side;
+        side = (v < 0.0) ? 1 : 0;
+        return weight[state][side] * level[state][side] * tanh_r(v / level[state][side]);
+    endfunction
+
     // summing node before the pole at vs
     function automatic real drive(real xs, real ys, real zs, real ss);
-        return zs + k_y * sat_y * tanh_r(ys / sat_y) + k_x * sat_x * tanh_r(xs / sat_x)
-               - ((sign_lag > 1.0e-6) ? ss : sign_current(xs)) + offset;
+        real copies;
+        if (profile != 0)
+            copies = copy(0, zs) + copy(1, ys) + copy(2, xs);
+        else
+            copies = zs + k_y * sat_y * tanh_r(ys / sat_y) + k_x * sat_x * tanh_r(xs / sat_x);
+        return copies - ((sign_lag > 1.0e-6) ? ss : sign_current(xs)) + offset;
     endfunction
 
     // x' = y - e x, y' = z - e y, z' = -a u - e z, lag u' = drive - u, sign_lag s' = f(x) - s
@@ -95,6 +113,9 @@ module jerk_model (
         u = u + dt / 6.0 * (k1u + 2.0 * k2u + 2.0 * k3u + k4u);
         s = s + dt / 6.0 * (k1s + 2.0 * k2s + 2.0 * k3s + k4s);
         x = x + noise * $sqrt(dt) * gaussian();
+        // Drawn only when set, so that a run without them keeps its sequence
+        if (noise_y > 0.0) y = y + noise_y * $sqrt(dt) * gaussian();
+        if (noise_z > 0.0) z = z + noise_z * $sqrt(dt) * gaussian();
     endtask
 
     // xorshift64* and Box-Muller, so the draw is the same on every simulator
@@ -144,6 +165,25 @@ module jerk_model (
         void'($value$plusargs("trip=%f", trip));
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("noise=%f", noise));
+        void'($value$plusargs("noise_y=%f", noise_y));
+        void'($value$plusargs("noise_z=%f", noise_z));
+        void'($value$plusargs("profile=%d", profile));
+        foreach (weight[state, side]) begin
+            weight[state][side] = 1.0;
+            level[state][side] = 1.0e3;
+        end
+        void'($value$plusargs("k_z_plus=%f", weight[0][0]));
+        void'($value$plusargs("sat_z_plus=%f", level[0][0]));
+        void'($value$plusargs("k_z_minus=%f", weight[0][1]));
+        void'($value$plusargs("sat_z_minus=%f", level[0][1]));
+        void'($value$plusargs("k_y_plus=%f", weight[1][0]));
+        void'($value$plusargs("sat_y_plus=%f", level[1][0]));
+        void'($value$plusargs("k_y_minus=%f", weight[1][1]));
+        void'($value$plusargs("sat_y_minus=%f", level[1][1]));
+        void'($value$plusargs("k_x_plus=%f", weight[2][0]));
+        void'($value$plusargs("sat_x_plus=%f", level[2][0]));
+        void'($value$plusargs("k_x_minus=%f", weight[2][1]));
+        void'($value$plusargs("sat_x_minus=%f", level[2][1]));
         void'($value$plusargs("sample_ns=%f", sample_ns));
         void'($value$plusargs("step_tau=%f", step_tau));
         void'($value$plusargs("x_start=%f", x_start));

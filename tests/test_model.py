@@ -53,3 +53,33 @@ def test_min_entropy_of_balanced_bits():
     bits = np.tile([0, 1], 50_000)
     assert model.min_entropy(bits) == pytest.approx(-np.log2(0.5 + 2.576 * 0.5 / np.sqrt(99_999)))
     assert model.lag1_abs(bits) == pytest.approx(1.0)
+
+
+@needs_verilator
+def test_copy_profile_with_unit_weights_matches_the_linear_copies(tmp_path):
+    parameters = dict(LINEAR, a=0.78, width=0.02, x_start=0.3)
+    plain = model.run(parameters, 300, 0.1, tmp_path, record="x")
+    profiled = model.run(dict(parameters, profile=1), 300, 0.1, tmp_path, record="x")
+    assert np.max(np.abs(plain - profiled)) < 1e-4
+
+
+@needs_verilator
+def test_copy_profile_reads_each_side(tmp_path):
+    start = 0.05
+    parameters = dict(LINEAR, x_start=-1.0 - start, profile=1, k_x_plus=0.5, sat_x_plus=2.0)
+    x = model.run(parameters, 300, 0.1, tmp_path, record="x")
+    expected = linear_solution(0.8, -start, 0.1 * np.arange(1, 301))
+    assert np.max(np.abs((x + 1.0) - expected)) < 1e-4
+    weak = model.run(dict(parameters, k_x_minus=0.5), 300, 0.1, tmp_path, record="x")
+    assert np.max(np.abs(weak - x)) > 1e-3
+
+
+@needs_verilator
+def test_state_noise_is_off_unless_set(tmp_path):
+    parameters = dict(LINEAR, a=0.78, tau_ns=3.0, width=0.02, noise=0.01, seed=3)
+    first = model.run(parameters, 500, 100.0, tmp_path)
+    second = model.run(dict(parameters, noise_y=0.0, noise_z=0.0), 500, 100.0, tmp_path)
+    noisy = model.run(dict(parameters, noise_y=0.01, noise_z=0.01), 500, 100.0, tmp_path, record="x")
+    quiet = model.run(parameters, 500, 100.0, tmp_path, record="x")
+    assert np.array_equal(first, second)
+    assert not np.array_equal(noisy, quiet)
