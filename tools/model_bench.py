@@ -30,7 +30,7 @@ AGREE_WINDOW_NS = 10_000.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-# the noise bench's own post step turns its spectra into seeds
+# the noise bench's post step turns its spectra into seeds
 _spec = importlib.util.spec_from_file_location("noise_post", ROOT / "benches" / "noise_post.py")
 noise_post = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(noise_post)
@@ -80,7 +80,7 @@ def circuit_centroid_mhz(folder):
     return spectrum.centroid_mhz(wave.time, x, start, start + AGREE_WINDOW_NS * 1e-9, 1e-10)
 
 
-def noise_seeds(folder, runs):
+def noise_seeds(folder):
     """Seed of each state equation from the .noise run, the worse equilibrium of the two."""
     log = (folder / "noise.log").read_text(errors="replace")
     try:
@@ -122,7 +122,7 @@ def fit(folder, whole_circuit=False):
     blocks = (("chaos",) if whole_circuit else ()) + BLOCKS
     # one ngspice at a time, so that corners can run side by side
     runs = {block: simulate(block, folder) for block in blocks}
-    return parameters_from(runs, noise_seeds(folder, runs))
+    return parameters_from(runs, noise_seeds(folder))
 
 
 def parameters_from(runs, seeds):

@@ -361,11 +361,25 @@ The stock ORFS flow (flow/run_flow.sh, slow and fast sky130hd libraries, 5% dera
 
 ## Real-number model and its fit
 
-The model (model/jerk_model.sv) integrates the normalised core with fixed RK4 steps of 0.04 tau between sample clocks: x' = y - e x, y' = z - e y, z' = -a u - e z, with the pole at vs as lag u' = drive - u and the sign path's delay as a second pole on f(x). The drive is z + K1 S1 tanh(y/S1) + K2 S2 tanh(x/S2) - f(x) + q, where f is a tanh of the fitted width with levels 2 Delta/(1 + Delta) above the trip and 2/(1 + Delta) below it. Noise is a seeded Gaussian kick on x at every step. Its size is a placeholder of 0.01 Vu per square root of tau until the .noise estimate lands.
+The model (model/jerk_model.sv) integrates the normalised core with fixed RK4 steps of 0.04 tau between sample clocks: x' = y - e x, y' = z - e y, z' = -a u - e z, with the pole at vs as lag u' = drive - u and the sign path's delay as a second pole on f(x). The drive is the sum of the three copies, less f(x), plus the summing-node offset q. f is a tanh of the fitted width with levels 2 Delta/(1 + Delta) above the trip and 2/(1 + Delta) below it. Each copy is K S tanh(v/S), with its own K and S on each side of vm (plusarg profile=1). Without profile the older form z + K1 S1 tanh(y/S1) + K2 S2 tanh(x/S2) is kept, so that the health-test bench and older runs see the same model. Each state gets a seeded Gaussian kick at every step.
 
-The model bench (tools/model_bench.py) writes fresh copies of the sign_vi, integrator, core_a, loop_lag and offsets decks against the corner's netlist and maps their figures as follows: a is the mean z weight at 1 Vu, K1 and K2 the y and x weights over it, S1 and S2 the tanh levels that take each slope from its 1 Vu to its 2 Vu value, tau from integrator, e = 1/dc_gain, the lag and sign delay from loop_lag, and Delta, width and trip from sign_vi, q from offsets (all in Vu from core_a's vu_mv). It then runs 1,000,000 bits at 10 MHz (the first 100,000 give lag1_abs), 100,000 bits at 20 MHz, and 22 us of x at 0.1 ns for the centroid.
+The model bench (tools/model_bench.py) writes fresh copies of the sign_vi, integrator, core_a, loop_lag, offsets and noise decks against the corner's netlist and maps their figures as follows.
 
-Fitted at tt (`signoff sim signoff/driftchaos.toml model --corner tt --samples 0`, extracted core): a 0.555, tau 3.17 ns, K1 1.007, K2 0.907, S1 above 1000 (linear), S2 4.30 Vu, Delta 0.998, width 0.0123 Vu, lag 0.092 tau, sign delay 0.511 tau, e 0.0287, trip -0.0041 Vu, q -0.0188 Vu. Figures: lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753, centroid 17.0 MHz, 130 s of one core per million bits. The min-entropy misses because of the ones fraction, which the summing-node offset and the leak push off balance.
+| Parameter | Source |
+|---|---|
+| K and S of each copy and side | core_a's weights at 1 and 2 Vu on that side; a copy whose weight rises from 1 to 2 Vu is linear with its 1 Vu weight |
+| a | the mean sign current of the two sides, each being what holds x at that side's Vu (core_a) against its x copy and q |
+| Delta, width, trip | sign_vi |
+| tau, lag, sign delay | loop_lag, whose lag and delay are given in its own tau |
+| e | 1/dc_gain from integrator |
+| q | offsets, vs minus vm over a Vu |
+| noise of z, y and x | the seeds of the noise deck at the worse equilibrium, over the square root of two, since the seeds are one-sided densities |
+
+Every K is given relative to a, and every voltage in core_a's Vu. The bench prints a note that the noise is an estimate from .noise. It also prints the noise deck's z and y weights at vm against a as a check, and the Delta at which the two fitted sign currents would stand (sign_equilibrium_delta). It then runs 1,000,000 bits at 10 MHz (the first 100,000 give lag1_abs), 100,000 bits at 20 MHz, and 22 us of x at 0.1 ns for the centroid.
+
+### First fit
+
+The first fit took a from the mean z weight at 1 Vu, kept the z copy linear, gave y and x one K and S each from the means of the two sides, took tau from the integrator bench (3.17 ns at tt, against loop_lag's 3.48 ns, in which the lag and sign delay were given) and seeded a fixed 0.01 Vu per root tau on x alone. It also set q to vs_offset over Vu, without dividing by a. Its parameters, from `signoff sim signoff/driftchaos.toml model --corner tt --samples 0` and `--corner slow_cold,fast_hot -j 1` (extracted core), were these.
 
 | Corner | a | tau (ns) | K1 | K2 | S1 | S2 | Delta | width | lag | sign delay | e | trip | q |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -373,7 +387,35 @@ Fitted at tt (`signoff sim signoff/driftchaos.toml model --corner tt --samples 0
 | slow_cold | 0.497 | 4.64 | 1.072 | 0.974 | linear | linear | 0.989 | 0.0064 | 0.052 | 0.420 | 0.0256 | -0.0045 | -0.0138 |
 | fast_hot | 0.530 | 2.48 | 1.074 | 0.881 | 8.04 | 2.59 | 0.994 | 0.0265 | 0.154 | 0.589 | 0.0382 | -0.0044 | -0.0157 |
 
-Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). The model figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench gives 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us).
+Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). At tt it gave lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753 and centroid 17.0 MHz. The figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench gives 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us). The agree bench read 14.8% at slow_cold and 170% at fast_hot (model 47.8 MHz against 17.7 MHz, clean-clone CI run of f0a12b0).
+
+What locks the first fit at fast_hot was found by setting one parameter at a time to its tt value, 100,000 bits each from a scratch script that calls the model as the bench does. Only S2, the x copy's level, moved it: 2.59 Vu gave a ones fraction of 0.979, and tt's 4.30 Vu gave 0.631. The leak, lag, sign delay, width, S1, K1, K2, q, trip, Delta, a and tau each left it between 0.96 and 0.99. With no lag at vs the model stopped switching altogether.
+
+### Copy profiles held beyond 2 Vu
+
+We first drew each copy through its slopes at vm (the noise deck's z and y weights, scaled by core_a's x weight over the noise deck's, since the noise deck reads the same x weight about 4% higher), 1 and 2 Vu, linear between them and held beyond 2 Vu, with the x copy flat from vm to 1 Vu. At tt the state ran off within about 70 samples (ones 0.002, then no finite state). With a near 0.5 the linear core grows at about 0.11 per tau, and the measured weights alone do not bound the orbit, so the copies must keep saturating past 2 Vu.
+
+### Each copy and side with its own saturation
+
+This is the fit in the bench now. At tt the noise deck's weights at vm read 1.05 to 1.08 of a, against K of 1.02 to 1.16, so the tanh raises the small-signal weights by up to 8%. The fitted sign currents stand at a Delta of 1.014, 0.991 and 1.033 against sign_vi's 0.998, 0.989 and 0.994 (tt, slow_cold, fast_hot). `signoff sim signoff/driftchaos.toml model --corner tt,fast_hot -j 2 --samples 0` and `--corner slow_cold` (extracted core) gave these.
+
+| Corner | a | tau (ns) | K z+ / z- | S z+ / z- | K y+ / y- | S y+ / y- | K x+ / x- | S x+ / x- | q | noise z, y, x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.516 | 3.48 | 1.163 / 1.109 | 4.17 / 4.21 | 1.147 / 1.016 | linear | 1.061 / 0.994 | 4.44 / 4.16 | -0.036 | 0.0060, 0.0040, 0.0040 |
+| slow_cold | 0.480 | 4.90 | 1.065 / 1.011 | 12.0 / linear | 1.191 / 1.027 | linear | 1.024 / 0.991 | linear | -0.029 | 0.0039, 0.0024, 0.0023 |
+| fast_hot | 0.521 | 2.71 | 1.163 / 1.178 | 2.91 / 2.43 | 1.155 / 1.081 | linear / 4.52 | 1.065 / 1.018 | 3.04 / 2.21 | -0.030 | 0.0066, 0.0050, 0.0050 |
+
+| Corner | lag1_abs | lag1_abs_20mhz | ones fraction | min-entropy | centroid (MHz) | agree, circuit and model (MHz) | centroid error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.072 | 0.089 | 0.222 | 0.361 | 18.7 | 20.47 and 19.86 | 3.0% |
+| slow_cold | 0.090 | 0.319 | 0.367 | 0.657 | 13.5 | 16.74 and 13.84 | 17.3% |
+| fast_hot | 0.019 | 0.019 | 0.019 | 0.027 | 44.8 | 17.67 and 44.86 | 154% |
+
+The agree figures come from `signoff sim signoff/driftchaos.toml agree --corner tt --samples 0` and `--corner fast_hot,slow_cold -j 2`. lag1_autocorrelation now holds at every corner, with 26 tau in a sample at slow_cold, but note that the fast_hot figure comes from a locked model. The fast_hot model now locks on the lower scroll. The x copy there loses 41% of its weight between 1 and 2 Vu below vm (0.435 to 0.256), the compression of the copy through stb that copy_linearity reports, and its tanh level S x- of 2.21 Vu is what locks it: with the upper side's 3.04 Vu in its place the ones fraction read 0.391 (60,000 bits, scratch script). At tt q moves the ones fraction most (0.222 with q at -0.036, 0.353 with none), and the sign delay next (0.426 at 0.40 tau against the fitted 0.51).
+
+### Knots within 2 Vu and a tanh tail
+
+A scratch variant kept the slopes at vm, 1 and 2 Vu and let the slope fall as sech squared past 2 Vu, with S from the tanh fit. Over 100,000 bits it gave ones fractions of 0.481, 0.499 and 0.075 but lag1_abs of 0.536, 0.866 and 0.010 (tt, slow_cold, fast_hot), and centroids of 20.1, 13.6 and 39.2 MHz. It was not adopted. Two fits that match the same twelve weights give ones fractions from 0.22 to 0.48 and lag-1 from 0.07 to 0.54 at tt, so the model's bit figures for this core are only as good as its copies' shape beyond the points that core_a reads. The circuit's own ones fraction at tt is 0.405 over 200 clocks (chaos bench).
 
 ## Rail starts lock at slow_cold on the extracted core
 

@@ -18,7 +18,7 @@ The post step turns the spectra into these figures, each for the worse of the tw
 | growth_tau | ln(Vu / x noise) / 0.0497, the tau needed for the x noise to grow to one Vu at a = 0.8 |
 | growth_tau_fit | the same at the growth rate of s^3 + a s^2 + a s + a with the mean of the weights a_z, a_y, a_x read at that equilibrium |
 
-The z noise contains the noise at vs, since vs drives the z unit. The model should therefore add the seeds at its state equations and no separate noise at vs. The node rms figures are dominated by the low edge of the band, where each held node's noise current meets only its capacitance and the unit's output conductance, so they scale with the band chosen. The seeds do not depend on it.
+The z noise contains the noise at vs, since vs drives the z unit. The model therefore adds the seeds at its state equations and no separate noise at vs. The node rms figures are dominated by the low edge of the band, where each held node's noise current meets only its capacitance and the unit's output conductance, so they scale with the band chosen. The seeds do not depend on it.
 
 ## Results
 
@@ -32,3 +32,8 @@ Extracted chaos_core, schematic bias, rail and reference, run with
 | fast_hot | 424 | 659 | 2266 | 2276 | 0.0094 | 0.0071 | 0.0071 | 0.525 to 0.542 | 75.7 | 32.9 |
 
 At tt the x noise is about 2% of Vu, and the x node's tau reads 3.4 to 3.5 ns. The noise at vs is larger at the lower equilibrium (451 uV against 264 uV at tt) at every corner. The fitted a here is the mean of three weights at one Vu, so it sits above core_a's a_eff, which is the weight farthest from the budget's band. Its growth rate (0.109 to 0.123 per tau) is more than twice that at a = 0.8, since the linearised core grows faster as a falls.
+
+## Use in the model
+
+The model bench runs this deck inside its own run at the corner, reads the spectra with the same post step, and kicks each state equation of the model with the seed of the worse equilibrium. A seed is a one-sided density, so the Gaussian kick per root tau is the seed over the square root of two (0.0060, 0.0040 and 0.0040 Vu on z, y and x at tt). The bench prints a note that these are estimates from `.noise`. The design notes give the rest of the fit.
+
