@@ -387,7 +387,7 @@ The first fit took a from the mean z weight at 1 Vu, kept the z copy linear, gav
 | slow_cold | 0.497 | 4.64 | 1.072 | 0.974 | linear | linear | 0.989 | 0.0064 | 0.052 | 0.420 | 0.0256 | -0.0045 | -0.0138 |
 | fast_hot | 0.530 | 2.48 | 1.074 | 0.881 | 8.04 | 2.59 | 0.994 | 0.0265 | 0.154 | 0.589 | 0.0382 | -0.0044 | -0.0157 |
 
-Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). At tt it gave lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753 and centroid 17.0 MHz. The figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench gives 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us). The agree bench read 14.8% at slow_cold and 170% at fast_hot (model 47.8 MHz against 17.7 MHz, clean-clone CI run of f0a12b0).
+Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). At tt it gave lag1_abs 0.068, lag1_abs_20mhz 0.160, ones fraction 0.592, min-entropy 0.753 and centroid 17.0 MHz. The figures at slow_cold are lag1_abs 0.390, lag1_abs_20mhz 0.583, ones fraction 0.541, min-entropy 0.883 and centroid 14.2 MHz, and at fast_hot 0.021, 0.022, 0.979, 0.031 and 47.9 MHz (`signoff sim signoff/driftchaos.toml model --corner slow_cold,fast_hot -j 1 --samples 0`). At slow_cold the 100 ns sample spans only 22 tau, and at fast_hot the model locks on one scroll, which is what its low lag-1 reflects. The agree bench read 20.3% at tt (circuit 20.5 MHz, model 16.3 MHz over the same 10 us), 14.8% at slow_cold and 170% at fast_hot (model 47.8 MHz against 17.7 MHz) in the clean-clone CI run of f0a12b0.
 
 What locks the first fit at fast_hot was found by setting one parameter at a time to its tt value, 100,000 bits each from a scratch script that calls the model as the bench does. Only S2, the x copy's level, moved it: 2.59 Vu gave a ones fraction of 0.979, and tt's 4.30 Vu gave 0.631. The leak, lag, sign delay, width, S1, K1, K2, q, trip, Delta, a and tau each left it between 0.96 and 0.99. With no lag at vs the model stopped switching altogether.
 
@@ -411,7 +411,7 @@ This is the fit in the bench now. At tt the noise deck's weights at vm read 1.05
 | slow_cold | 0.090 | 0.319 | 0.367 | 0.657 | 13.5 | 16.74 and 13.84 | 17.3% |
 | fast_hot | 0.019 | 0.019 | 0.019 | 0.027 | 44.8 | 17.67 and 44.86 | 154% |
 
-The agree figures come from `signoff sim signoff/driftchaos.toml agree --corner tt --samples 0` and `--corner fast_hot,slow_cold -j 2`. lag1_autocorrelation now holds at every corner, with 20 tau in a sample at slow_cold, but note that the fast_hot figure comes from a locked model. The fast_hot model now locks on the lower scroll. The x copy there loses 41% of its weight between 1 and 2 Vu below vm (0.435 to 0.256), the compression of the copy through stb that copy_linearity reports, and its tanh level S x- of 2.21 Vu is what locks it: with the upper side's 3.04 Vu in its place the ones fraction read 0.391 (60,000 bits, scratch script). The tanh is not what overstates that compression. A scratch copy of the fast_hot core_a deck that also stepped the states at 2.5 and 3 Vu read the x copy below vm at 0.173 and 0.108, against 0.181 and 0.123 from the tanh fitted at 1 and 2 Vu, and the z copy below vm falls as fast (0.243 and 0.172). The circuit does not lock there (ones fraction 0.51 in the chaos bench), so the static weights, each read with the other states at an equilibrium, miss what keeps the running core off one scroll. Most of that compression is at vs rather than in the copy. With vs held at its operating point (the same deck, reading the current into vs), the x copy below vm keeps 0.731 of its 1 Vu value at 2 Vu, against 0.588 with vs free, since in core_a x alone at 2 Vu moves vs far from vm while the running core keeps it near. Fitting every copy's level from those held ratios still left the fast_hot model locked (ones 0.038, 100,000 bits), so the lock does not hang on how the compression is split. At tt q moves the ones fraction most (0.222 with q at -0.036, 0.353 with none), and the sign delay next (0.426 at 0.40 tau against the fitted 0.51).
+The agree figures come from `signoff sim signoff/driftchaos.toml agree --corner tt --samples 0` and `--corner fast_hot,slow_cold -j 2`. lag1_autocorrelation now holds at every corner, with 20 tau in a sample at slow_cold, but note that the fast_hot figure comes from a locked model. The model took 238, 149 and 272 s of one core per million bits (tt, slow_cold, fast_hot) on a shared machine. The per-side copies and the extra kicks cost little, since 100,000 bits at tt took 24 s with them and 26 s in the older form under the same load. The fast_hot model now locks on the lower scroll. The x copy there loses 41% of its weight between 1 and 2 Vu below vm (0.435 to 0.256), the compression of the copy through stb that copy_linearity reports, and its tanh level S x- of 2.21 Vu is what locks it: with the upper side's 3.04 Vu in its place the ones fraction read 0.391 (60,000 bits, scratch script). The tanh is not what overstates that compression. A scratch copy of the fast_hot core_a deck that also stepped the states at 2.5 and 3 Vu read the x copy below vm at 0.173 and 0.108, against 0.181 and 0.123 from the tanh fitted at 1 and 2 Vu, and the z copy below vm falls as fast (0.243 and 0.172). The circuit does not lock there (ones fraction 0.51 in the chaos bench), so the static weights, each read with the other states at an equilibrium, miss what keeps the running core off one scroll. Most of that compression is at vs rather than in the copy. With vs held at its operating point (the same deck, reading the current into vs), the x copy below vm keeps 0.731 of its 1 Vu value at 2 Vu, against 0.588 with vs free, since in core_a x alone at 2 Vu moves vs far from vm while the running core keeps it near. Fitting every copy's level from those held ratios still left the fast_hot model locked (ones 0.038, 100,000 bits), so the lock does not hang on how the compression is split. At tt q moves the ones fraction most (0.222 with q at -0.036, 0.353 with none), and the sign delay next (0.426 at 0.40 tau against the fitted 0.51).
 
 The sign sink fault (tests/faults/sign_inverter_ratio.patch) changes only the schematic of sign_vi, which the sign_vi and loop_lag decks read, while core_a, offsets and the noise deck simulate the drawn core. In the model it therefore moves Delta alone, from 0.998 to 1.067 at tt, and with this fit that moves the ones fraction from 0.221 to 0.340 (200,000 bits, scratch script), towards the band rather than out of it.
 
