@@ -411,7 +411,7 @@ This is the fit in the bench now. At tt the noise deck's weights at vm read 1.05
 | slow_cold | 0.090 | 0.319 | 0.367 | 0.657 | 13.5 | 16.74 and 13.84 | 17.3% |
 | fast_hot | 0.019 | 0.019 | 0.019 | 0.027 | 44.8 | 17.67 and 44.86 | 154% |
 
-The agree figures come from `signoff sim signoff/driftchaos.toml agree --corner tt --samples 0` and `--corner fast_hot,slow_cold -j 2`. lag1_autocorrelation now holds at every corner, with 20 tau in a sample at slow_cold, but note that the fast_hot figure comes from a locked model. The model took 238, 149 and 272 s of one core per million bits (tt, slow_cold, fast_hot) on a shared machine. The per-side copies and the extra kicks cost little, since 100,000 bits at tt took 24 s with them and 26 s in the older form under the same load. The fast_hot model now locks on the lower scroll. The x copy there loses 41% of its weight between 1 and 2 Vu below vm (0.435 to 0.256), the compression of the copy through stb that copy_linearity reports, and its tanh level S x- of 2.21 Vu is what locks it: with the upper side's 3.04 Vu in its place the ones fraction read 0.391 (60,000 bits, scratch script). The tanh is not what overstates that compression. A scratch copy of the fast_hot core_a deck that also stepped the states at 2.5 and 3 Vu read the x copy below vm at 0.173 and 0.108, against 0.181 and 0.123 from the tanh fitted at 1 and 2 Vu, and the z copy below vm falls as fast (0.243 and 0.172). The circuit does not lock there (ones fraction 0.51 in the chaos bench), so the static weights, each read with the other states at an equilibrium, miss what keeps the running core off one scroll. Most of that compression is at vs rather than in the copy. With vs held at its operating point (the same deck, reading the current into vs), the x copy below vm keeps 0.731 of its 1 Vu value at 2 Vu, against 0.588 with vs free, since in core_a x alone at 2 Vu moves vs far from vm while the running core keeps it near. Fitting every copy's level from those held ratios still left the fast_hot model locked (ones 0.038, 100,000 bits), so the lock does not hang on how the compression is split. At tt q moves the ones fraction most (0.222 with q at -0.036, 0.353 with none), and the sign delay next (0.426 at 0.40 tau against the fitted 0.51).
+The agree figures come from `signoff sim signoff/driftchaos.toml agree --corner tt --samples 0` and `--corner fast_hot,slow_cold -j 2`. lag1_autocorrelation now holds at every corner, with 20 tau in a sample at slow_cold, but note that the fast_hot figure comes from a locked model. The model took 238, 149 and 272 s of one core per million bits (tt, slow_cold, fast_hot) on a shared machine. The per-side copies and the extra kicks cost little, since 100,000 bits at tt took 24 s with them and 26 s in the older form under the same load. The fast_hot model now locks on the lower scroll. The x copy there loses 41% of its weight between 1 and 2 Vu below vm (0.435 to 0.256), the compression of the copy through stb that copy_linearity reports, and its tanh level S x- of 2.21 Vu is what locks it: with the upper side's 3.04 Vu in its place the ones fraction read 0.391 (60,000 bits, scratch script). The tanh is not what overstates that compression. A scratch copy of the fast_hot core_a deck that also stepped the states at 2.5 and 3 Vu read the x copy below vm at 0.173 and 0.108, against 0.181 and 0.123 from the tanh fitted at 1 and 2 Vu, and the z copy below vm falls as fast (0.243 and 0.172). The circuit does not lock there (ones fraction 0.51 in the chaos bench), so the static weights, each read with the other states at an equilibrium, miss what keeps the running core off one scroll. Most of that compression is at vs rather than in the copy. With vs held at its operating point (the same deck, reading the current into vs), the x copy below vm keeps 0.731 of its 1 Vu value at 2 Vu, against 0.588 with vs free, since in core_a x alone at 2 Vu moves vs far from vm while the running core keeps it near. Fitting every copy's level from those held ratios still left the fast_hot model locked (ones 0.038, 100,000 bits), so the lock does not hang on how the compression is split. Giving each state its own tau from the noise deck (z 11% faster and x 7% slower than their geometric mean at fast_hot) moved the lock to the upper scroll (ones 0.981) and the tt ones fraction to 0.131, so the fitted fast_hot core has no two-scroll attractor in the model, and small changes only choose its scroll. At tt q moves the ones fraction most (0.222 with q at -0.036, 0.353 with none), and the sign delay next (0.426 at 0.40 tau against the fitted 0.51).
 
 The sign sink fault (tests/faults/sign_inverter_ratio.patch) changes only the schematic of sign_vi, which the sign_vi and loop_lag decks read, while core_a, offsets and the noise deck simulate the drawn core. In the model it therefore moves Delta alone, from 0.998 to 1.067 at tt, and with this fit that moves the ones fraction from 0.221 to 0.340 (200,000 bits, scratch script), towards the band rather than out of it.
 
