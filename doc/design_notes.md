@@ -380,3 +380,11 @@ Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). The model 
 The clean-clone CI run of the previous change failed on rail_start_lock, which had passed on the schematic core. `signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0` (chaos_core extracted) showed every one of the eight starts crossing vm 49 to 50 times each way in 2 us, but with X swinging from 565 mV below vm to 487 mV above it through the second microsecond. All eight starts settle on the same cycle, which is the rail-to-rail cycle that the design review's rail-start fault describes for transconductors that stay linear far from vm. The chaos bench, which starts near vm, stays on the chaotic attractor at the same corner.
 
 The cause is that the ic outputs still have no current limit (ic_current_limit reads 14 to 21 times Is against 4). The fix is the limit device that the review names, which sits in triode in normal use. It changes the integrator and the drawn core, so it was not made in this change, and the row stands in the pending list.
+
+## Rail loop sense against its target
+
+The rail loop (vm_replica) sets vgm so that the half replica mn_sr and mp_sr carries the current of the two reference units mn_ref1 and mn_ref2. The rail_sense bench compares a copy of mn_sr, held at the replica's own voltage vr, with a copy of the reference pair whose drain sits at nbias as the bias diode's does. Buffers keep both copies off the loop's nodes, and the deck is separate from rail_loop so that the stability figure keeps its operating point.
+
+With `signoff sim signoff/driftchaos.toml rail_sense --corner tt,slow_cold,fast_hot --samples 0` (schematic loop) the replica carries 18.1, 9.9 and 30.7 uA against 19.9, 13.7 and 29.9 uA, errors of 9.0%, 27.9% and 2.6% against 3%. At the crossings (`signoff sim crossings/driftchaos_crossings.toml rail_sense --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high --samples 0`) the errors are 69.6%, 6.2%, 12.2% and 6.1%. The cause is that the current comparison is made through a mirror whose output node err also drives the follower to the pass gate. err sits at 495 mV at tt, while vr is at 698 mV, so mp_sense carries the λ of a 0.5 um device over 200 mV more Vds than mp_sr, and at slow_cold err falls to 187 mV, where the reference pair nears triode. At ss, -20 C, 1.71 V with passives low the deck finds the core latched with X near the rail (as the crossings notes say), err at 46 mV and the rail in dropout.
+
+Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that the pass gate needs less swing. err rose to 730, 357 and 1053 mV and the error moved to 1.8% at tt, but to 18.4% at slow_cold and 30.2% at fast_hot, where mp_sense leaves saturation. The loop gain at fast_hot fell from 16.9 to 9.5 dB. The change was not kept. The comparison needs a node that does not also carry the pass gate's swing, a cascoded sense pair or a second gain stage, which is the gm servo's error amplifier (gm servo, attempts 5 and 6).
