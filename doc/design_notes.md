@@ -388,3 +388,7 @@ The rail loop (vm_replica) sets vgm so that the half replica mn_sr and mp_sr car
 With `signoff sim signoff/driftchaos.toml rail_sense --corner tt,slow_cold,fast_hot --samples 0` (schematic loop) the replica carries 18.1, 9.9 and 30.7 uA against 19.9, 13.7 and 29.9 uA, errors of 9.0%, 27.9% and 2.6% against 3%. At the crossings (`signoff sim crossings/driftchaos_crossings.toml rail_sense --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high --samples 0`) the errors are 69.6%, 6.2%, 12.2% and 6.1%. The cause is that the current comparison is made through a mirror whose output node err also drives the follower to the pass gate. err sits at 495 mV at tt, while vr is at 698 mV, so mp_sense carries the λ of a 0.5 um device over 200 mV more Vds than mp_sr, and at slow_cold err falls to 187 mV, where the reference pair nears triode. At ss, -20 C, 1.71 V with passives low the deck finds the core latched with X near the rail (as the crossings notes say), err at 46 mV and the rail in dropout.
 
 Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that the pass gate needs less swing. err rose to 730, 357 and 1053 mV and the error moved to 1.8% at tt, but to 18.4% at slow_cold and 30.2% at fast_hot, where mp_sense leaves saturation. The loop gain at fast_hot fell from 16.9 to 9.5 dB. The change was not kept. The comparison needs a node that does not also carry the pass gate's swing, a cascoded sense pair or a second gain stage, which is the gm servo's error amplifier (gm servo, attempts 5 and 6).
+
+## vm ripple, attempts on the replica and the rail
+
+Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. The ripple therefore comes from the core's own currents into vm through the twins and copies, whose output conductance is far larger than the replica's, and the fix belongs to the core's twin cancellation.
