@@ -391,4 +391,4 @@ Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that th
 
 ## vm ripple, attempts on the replica and the rail
 
-Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. The ripple therefore comes from the core's own currents into vm through the twins and copies, whose output conductance is far larger than the replica's, and the fix belongs to the core's twin cancellation.
+Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. So neither the replica's conductance nor the rail capacitor sets the ripple. Its path was not traced in these runs. The likely one is the core's own currents into vm through the twins and copies, and then the fix belongs to the core's twin cancellation.
