@@ -1,28 +1,25 @@
 // Self-checking bench of the health tests inside trng_ctrl. A behavioural
 // model of both tests runs on the same tested bits and predicts the exact bit
 // at which ALARM rises, and each bad source must also fail within the bits
-// that its cutoff allows.
+// that its cutoff allows. Built with JERK_SOURCE, the jerk model drives RAW and
+// one run takes the source case named by +case= (the model reads its own
+// parameters from plusargs); without it, seeded sources drive the reset, EN and
+// window cases.
 
 `timescale 1ns / 1ps
 
 module tb_trng_health;
   import trng_health_pkg::*;
+  import health_kinds_pkg::*;
 
   localparam real CLOCK_NS = 100.0;
-  localparam int unsigned GOOD_BITS = 200000;
-
-  localparam logic [2:0] GOOD = 3'd0;
-  localparam logic [2:0] STUCK_LOW = 3'd1;
-  localparam logic [2:0] STUCK_HIGH = 3'd2;
-  localparam logic [2:0] BIASED = 3'd3;
-  localparam logic [2:0] PERIODIC = 3'd4;
-  localparam logic [2:0] WINDOW_EDGE = 3'd5;
+  localparam int unsigned GOOD_BITS = 1000000;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        en = 1'b0;
   logic        raw;
-  logic [2:0]  kind = GOOD;
+  logic [1:0]  kind = GOOD;
   logic [31:0] seed = 32'd1;
   logic        load = 1'b0;
   logic        bit_out;
@@ -35,7 +32,16 @@ module tb_trng_health;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
-  // Source hook: the jerk model can replace this instance, with RAW from its comparator
+`ifdef JERK_SOURCE
+  real x_vu;
+
+  jerk_model source (
+      .clk    (clk),
+      .rst_n  (1'b1),
+      .raw_bit(raw),
+      .x_vu   (x_vu)
+  );
+`else
   health_source source (
       .clk (clk),
       .kind(kind),
@@ -43,6 +49,7 @@ module tb_trng_health;
       .load(load),
       .raw (raw)
   );
+`endif
 
   trng_ctrl dut (
       .clk      (clk),
@@ -63,6 +70,7 @@ module tb_trng_health;
   int unsigned model_window_index;
   int unsigned model_window_count;
   int unsigned tested_bits;
+  int unsigned tested_ones;
   int          alarm_bit;
 
   task automatic model_clear();
@@ -71,6 +79,7 @@ module tb_trng_health;
     model_window_index = 0;
     model_window_count = 0;
     tested_bits = 0;
+    tested_ones = 0;
     alarm_bit = -1;
   endtask
 
@@ -112,6 +121,7 @@ module tb_trng_health;
       if (failed && !model_alarm) alarm_bit = tested_bits;
       if (failed) model_alarm = 1'b1;
       tested_bits++;
+      tested_ones += value;
     end
     #1;
     if (reset_seen && (^{bit_out, bit_valid, alarm} === 1'bx)) begin
@@ -149,14 +159,15 @@ module tb_trng_health;
   // Restart the source on the bit that the first tested edge takes
   task automatic align_source();
     wait (dut.health.test);
+`ifndef JERK_SOURCE
     @(posedge clk);
     #1 load = 1'b1;
     #1 load = 1'b0;
+`endif
   endtask
 
-  task automatic run_source(input string name, input logic [2:0] source_kind,
-                            input int unsigned limit, input int unsigned bits);
-    kind = source_kind;
+  task automatic run_source(input string name, input int unsigned limit,
+                            input int unsigned bits);
     reset_and_start();
     align_source();
     while (tested_bits < bits && !alarm) @(negedge clk);
@@ -171,6 +182,69 @@ module tb_trng_health;
     end
   endtask
 
+`ifdef JERK_SOURCE
+  // Expected tested bit of the first alarm for independent bits whose more
+  // common value has probability p. The repetition test waits for a run of
+  // RCT_CUTOFF, and the proportion test, once p exceeds its cutoff, for the
+  // first window that opens on the common value and then (APT_CUTOFF - 1) / p
+  // bits into it.
+  function automatic real predicted_bit(input real p);
+    real run_bits;
+    real window_bits;
+    if (p > 1.0 - 1.0e-9) return real'(RCT_CUTOFF - 1);
+    run_bits = (1.0 - p ** RCT_CUTOFF) / ((1.0 - p) * p ** RCT_CUTOFF) - 1.0;
+    if (p * APT_WINDOW < APT_CUTOFF) return run_bits;
+    window_bits = (1.0 - p) / p * APT_WINDOW + (APT_CUTOFF - 1) / p;
+    return window_bits < run_bits ? window_bits : run_bits;
+  endfunction
+
+  // Stuck cases must also be stuck at their own value
+  task automatic model_case();
+    string name;
+    int unsigned bits;
+    bits = GOOD_BITS;
+    void'($value$plusargs("bits=%d", bits));
+    if (!$value$plusargs("case=%s", name)) name = "";
+    case (name)
+      "good": run_source(name, 0, bits);
+      "biased", "periodic": run_source(name, 2 * APT_WINDOW, 4 * APT_WINDOW);
+      "stuck_low": begin
+        run_source(name, RCT_CUTOFF, 4 * APT_WINDOW);
+        check(tested_bits > 0 && tested_ones == 0, "stuck_low source gave ones");
+      end
+      "stuck_high": begin
+        run_source(name, RCT_CUTOFF, 4 * APT_WINDOW);
+        check(tested_bits > 0 && tested_ones == tested_bits, "stuck_high source gave zeros");
+      end
+      default: check(1'b0, $sformatf("unknown case '%s'", name));
+    endcase
+    report_prediction(name);
+  endtask
+
+  task automatic report_prediction(input string name);
+    real ones_fraction;
+    real common;
+    ones_fraction = tested_bits == 0 ? 0.0 : real'(tested_ones) / real'(tested_bits);
+    common = ones_fraction > 0.5 ? ones_fraction : 1.0 - ones_fraction;
+    if (alarm_bit < 0)
+      $display("bits to alarm of %s: none in %0d (predicted %.3g at a ones fraction of %.4f)",
+               name, tested_bits, predicted_bit(common) + 1.0, ones_fraction);
+    else
+      $display("bits to alarm of %s: %0d (predicted %.0f at a ones fraction of %.4f)", name,
+               alarm_bit + 1, predicted_bit(common) + 1.0, ones_fraction);
+  endtask
+
+  initial begin
+    $display("cutoffs: repetition %0d, proportion %0d in %0d", RCT_CUTOFF, APT_CUTOFF,
+             APT_WINDOW);
+    rst_n = 1'b0;
+    en = 1'b1;
+    repeat (3) @(posedge clk);
+    model_case();
+    $display("failures = %0d", failures);
+    $finish;
+  end
+`else
   initial begin
     $display("cutoffs: repetition %0d, proportion %0d in %0d", RCT_CUTOFF, APT_CUTOFF,
              APT_WINDOW);
@@ -187,16 +261,12 @@ module tb_trng_health;
     if ((^{bit_out, bit_valid, alarm} === 1'bx)) unknown_outputs++;
     $display("case reset: bit %b valid %b alarm %b", bit_out, bit_valid, alarm);
 
-    // Sources
+    // Window edge
     seed = 32'd20261224;
     #1 load = 1'b1;
     #1 load = 1'b0;
-    run_source("good", GOOD, 0, GOOD_BITS);
-    run_source("stuck_low", STUCK_LOW, RCT_CUTOFF, 4 * APT_WINDOW);
-    run_source("stuck_high", STUCK_HIGH, RCT_CUTOFF, 4 * APT_WINDOW);
-    run_source("biased", BIASED, 2 * APT_WINDOW, 4 * APT_WINDOW);
-    run_source("periodic", PERIODIC, 2 * APT_WINDOW, 4 * APT_WINDOW);
-    run_source("window_edge", WINDOW_EDGE, 2 * APT_WINDOW, 4 * APT_WINDOW);
+    kind = WINDOW_EDGE;
+    run_source("window_edge", 2 * APT_WINDOW, 4 * APT_WINDOW);
     // The cutoff's match is the last bit of the second window
     check(alarm_bit == 2 * APT_WINDOW - 1, "window_edge alarm off the second window's end");
 
@@ -254,5 +324,6 @@ module tb_trng_health;
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
+`endif
 
 endmodule
