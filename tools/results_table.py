@@ -16,7 +16,7 @@ END = "<!-- results: end -->"
 COMMAND_SOURCES = {
     "model": "model, fitted from the extracted core",
     "agree": "model against the extracted core",
-    "logic": "RTL (Icarus)",
+    "logic": "RTL (Icarus, and the model in Verilator)",
     "flow": "OpenROAD flow",
 }
 

@@ -162,5 +162,5 @@ Every item that is not met stands in signoff/pending with its best figure and re
 - The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle.
 - lag1_autocorrelation misses at slow_cold (0.390), where tau is 4.6 ns, and model_agreement misses at tt (20.3%) and fast_hot (170%), while slow_cold agrees within 14.8%.
 - vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
-- The health-test bench does not yet take its bits from the model, and the model's noise is not yet sized by the noise estimate.
+- The model's noise is not yet sized by the noise estimate.
 - The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet.

@@ -355,7 +355,19 @@ The offsets bench showed every half unit tripping about 4.5 mV above the replica
 
 The repetition-count and adaptive-proportion tests (NIST SP 800-90B, section 4.4) run in trng_health on every bit that trng_ctrl takes after the warm-up. For a claimed min-entropy of 0.5 bit per bit and a false-alarm rate of 2^-20, tools/health_cutoffs.py gives a repetition cutoff of 41 and a proportion cutoff of 793 in a window of 1024, and writes them to rtl/trng_health_pkg.sv. The failing bit raises ALARM on the edge that takes it, so it is never strobed as valid.
 
-The bench (benches/logic.sh, tests/rtl/tb_trng_health.sv) compares ALARM and BIT_VALID on every edge with a behavioural model of both tests. Sources are seeded in tests/rtl/health_source.sv until the jerk model can drive RAW through the same ports. With `signoff sim signoff/driftchaos.toml logic --corner tt`, a good source ran 200,001 bits without an alarm, a stuck source failed at its 41st tested bit, a source with 0.9 ones at bit 230 (a run of 41 ones), a periodic source of nine ones and a zero at bit 881, and a source with exactly 793 matches in its second window on that window's last bit. Note that a source alternating 0 and 1 passes both tests.
+The bench (benches/logic.sh, tests/rtl/tb_trng_health.sv) compares ALARM and BIT_VALID on every edge with a behavioural model of both tests, and it runs in two parts. Under Icarus, seeded sources (tests/rtl/health_source.sv) drive the reset test, a source with exactly 793 matches in its second window, which must fail on that window's last bit, and EN pulses and resets in the warm-up, in a long run, in a window and in alarm. Under Verilator (`--binary --timing`, built with JERK_SOURCE), the jerk model drives RAW through the same clocked interface. Since the model reads its parameters from plusargs, each source case is its own simulation, named by `+case=`. Every case starts from the model bench's fit at tt (clean-clone CI run of f0a12b0), and each bad case moves one parameter, with q the summing-node offset.
+
+| Case | Parameters | Orbit | Ones fraction | Bits to alarm | Predicted |
+|---|---|---|---|---|---|
+| good | tt fit | both scrolls | 0.593 | none in 1,000,001 | 5.0e9 |
+| biased | Delta 1.18 | both scrolls | 0.834 | 950 | 1155 |
+| periodic | q -1.0 Vu | one scroll, a 26 ns cycle from -0.12 to 5.5 Vu | 0.978 | 45 | 67 |
+| stuck_low | q 1.5 Vu | parked near -3.1 Vu | 0 | 41 | 41 |
+| stuck_high | q -1.5 Vu | parked near 3.1 Vu | 1 | 41 | 41 |
+
+The prediction is the expected bit of the first alarm for independent bits at the case's ones fraction p (of the more common value). The repetition test waits for a run of 41, and the proportion test for the first window that opens on the common value, then 792/p bits into it. The model's bits are correlated, so the prediction is a guide, and the bench requires the alarm within the first two windows (within 41 bits for a stuck source). The orbits were read from x, recorded at 1 ns from 5 to 20 us by the model's own harness (model/jerk_main.cpp). The sign fault's Delta of 1.067 gives a ones fraction of only 0.738, below the proportion cutoff's 0.774, and no window of 20,000 bits reaches the cutoff (777 at most), so the biased case uses 1.18. Note that the ones fraction does not follow Delta smoothly (0.654, 0.579 and 0.617 at 1.10, 1.12 and 1.15). With `signoff sim signoff/driftchaos.toml logic --out build/mlogic_sim` the whole bench took 2 min 15 s, 126 s of it in the good case, and read no failure and no unknown output. We turn Verilator's WIDTHEXPAND warning off, because the RTL's compares against the cutoffs widen to 32 bits exactly as the language defines.
+
+The planted window fault (tests/faults/health_window_off_by_one.patch, applied to a scratch copy and run with `sh benches/logic.sh`) gave 8176 failed checks, all from the window case under Icarus. The model cases do not see it, because the biased case's alarm falls in the first window, before the faulty wrap. Note that a source alternating 0 and 1 passes both tests.
 
 The stock ORFS flow (flow/run_flow.sh, slow and fast sky130hd libraries, 5% derate, 10 MHz) gave with `signoff sim signoff/driftchaos.toml flow --corner tt` no routing, DRC or antenna violations, a setup slack of 27.4 ns and a hold slack of 0.17 ns. The placed logic covers 2238 um2 of cells on a 100 um by 100 um die and draws 0.041 mW at the slow corner and 0.058 mW at the fast corner, with the flow's default activity.
 
