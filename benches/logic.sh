@@ -1,5 +1,5 @@
 #!/bin/sh
-# Health-test bench of trng_ctrl: Icarus for the reset, EN and window cases, Verilator with the jerk model on RAW for the source cases
+# Health-test bench of trng_ctrl, under Icarus with seeded sources and under Verilator with the jerk model
 set -eu
 
 out=${SIGNOFF_DIR:-build/logic}

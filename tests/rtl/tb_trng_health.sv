@@ -156,7 +156,7 @@ module tb_trng_health;
     #20 rst_n = 1'b1;
   endtask
 
-  // Restart the source on the bit that the first tested edge takes
+  // Restart a seeded source on the bit that the first tested edge takes
   task automatic align_source();
     wait (dut.health.test);
 `ifndef JERK_SOURCE
