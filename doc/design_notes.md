@@ -355,7 +355,19 @@ The offsets bench showed every half unit tripping about 4.5 mV above the replica
 
 The repetition-count and adaptive-proportion tests (NIST SP 800-90B, section 4.4) run in trng_health on every bit that trng_ctrl takes after the warm-up. For a claimed min-entropy of 0.5 bit per bit and a false-alarm rate of 2^-20, tools/health_cutoffs.py gives a repetition cutoff of 41 and a proportion cutoff of 793 in a window of 1024, and writes them to rtl/trng_health_pkg.sv. The failing bit raises ALARM on the edge that takes it, so it is never strobed as valid.
 
-The bench (benches/logic.sh, tests/rtl/tb_trng_health.sv) compares ALARM and BIT_VALID on every edge with a behavioural model of both tests. Sources are seeded in tests/rtl/health_source.sv until the jerk model can drive RAW through the same ports. With `signoff sim signoff/driftchaos.toml logic --corner tt`, a good source ran 200,001 bits without an alarm, a stuck source failed at its 41st tested bit, a source with 0.9 ones at bit 230 (a run of 41 ones), a periodic source of nine ones and a zero at bit 881, and a source with exactly 793 matches in its second window on that window's last bit. Note that a source alternating 0 and 1 passes both tests.
+The bench (benches/logic.sh, tests/rtl/tb_trng_health.sv) compares ALARM and BIT_VALID on every edge with a behavioural model of both tests, and it runs in two parts. Under Icarus, seeded sources (tests/rtl/health_source.sv) drive the reset test, a source with exactly 793 matches in its second window, which must fail on that window's last bit, and EN pulses and resets in the warm-up, in a long run, in a window and in alarm. Under Verilator (`--binary --timing`, built with JERK_SOURCE), the jerk model drives RAW through the same clocked interface. Since the model reads its parameters from plusargs, each source case is its own simulation, named by `+case=`. Every case starts from the model bench's fit at tt (clean-clone CI run of f0a12b0), and each bad case moves one parameter, with q the summing-node offset.
+
+| Case | Parameters | Orbit | Ones fraction | Bits to alarm | Predicted |
+|---|---|---|---|---|---|
+| good | tt fit | both scrolls | 0.593 | none in 1,000,001 | 5.0e9 |
+| biased | Delta 1.18 | both scrolls | 0.834 | 950 | 1155 |
+| periodic | q -1.0 Vu | one scroll, a 26 ns cycle from -0.12 to 5.5 Vu | 0.978 | 45 | 67 |
+| stuck_low | q 1.5 Vu | parked near -3.1 Vu | 0 | 41 | 41 |
+| stuck_high | q -1.5 Vu | parked near 3.1 Vu | 1 | 41 | 41 |
+
+The prediction is the expected bit of the first alarm for independent bits at the case's ones fraction p (of the more common value). The repetition test waits for a run of 41, and the proportion test for the first window that opens on the common value, then 792/p bits into it. The model's bits are correlated, so the prediction is a guide, and the bench requires the alarm within the first two windows (within 41 bits for a stuck source). The orbits were read from x, recorded at 1 ns from 5 to 20 us by the model's own harness (model/jerk_main.cpp). The sign fault's Delta of 1.067 gives a ones fraction of only 0.738, below the proportion cutoff's 0.774, and no window of 20,000 bits reaches the cutoff (777 at most), so the biased case uses 1.18. Note that the ones fraction does not follow Delta smoothly (0.654, 0.579 and 0.617 at 1.10, 1.12 and 1.15). With `signoff sim signoff/driftchaos.toml logic --out build/mlogic_sim` the whole bench took 2 min 15 s, 126 s of it in the good case, and read no failure and no unknown output. We turn Verilator's WIDTHEXPAND warning off, because the RTL's compares against the cutoffs widen to 32 bits exactly as the language defines.
+
+The planted window fault (tests/faults/health_window_off_by_one.patch, applied to a scratch copy and run with `sh benches/logic.sh`) gave 8176 failed checks, all from the window case under Icarus. The model cases do not see it, because the biased case's alarm falls in the first window, before the faulty wrap. Note that a source alternating 0 and 1 passes both tests.
 
 The stock ORFS flow (flow/run_flow.sh, slow and fast sky130hd libraries, 5% derate, 10 MHz) gave with `signoff sim signoff/driftchaos.toml flow --corner tt` no routing, DRC or antenna violations, a setup slack of 27.4 ns and a hold slack of 0.17 ns. The placed logic covers 2238 um2 of cells on a 100 um by 100 um die and draws 0.041 mW at the slow corner and 0.058 mW at the fast corner, with the flow's default activity.
 
@@ -424,3 +436,15 @@ A scratch variant kept the slopes at vm, 1 and 2 Vu and let the slope fall as se
 The clean-clone CI run of the previous change failed on rail_start_lock, which had passed on the schematic core. `signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0` (chaos_core extracted) showed every one of the eight starts crossing vm 49 to 50 times each way in 2 us, but with X swinging from 565 mV below vm to 487 mV above it through the second microsecond. All eight starts settle on the same cycle, which is the rail-to-rail cycle that the design review's rail-start fault describes for transconductors that stay linear far from vm. The chaos bench, which starts near vm, stays on the chaotic attractor at the same corner.
 
 The cause is that the ic outputs still have no current limit (ic_current_limit reads 14 to 21 times Is against 4). The fix is the limit device that the review names, which sits in triode in normal use. It changes the integrator and the drawn core, so it was not made in this change, and the row stands in the pending list.
+
+## Rail loop sense against its target
+
+The rail loop (vm_replica) sets vgm so that the half replica mn_sr and mp_sr carries the current of the two reference units mn_ref1 and mn_ref2. The rail_sense bench compares a copy of mn_sr, held at the replica's own voltage vr, with a copy of the reference pair whose drain sits at nbias as the bias diode's does. Buffers keep both copies off the loop's nodes, and the deck is separate from rail_loop so that the stability figure keeps its operating point.
+
+With `signoff sim signoff/driftchaos.toml rail_sense --corner tt,slow_cold,fast_hot --samples 0` (schematic loop) the replica carries 18.1, 9.9 and 30.7 uA against 19.9, 13.7 and 29.9 uA, errors of 9.0%, 27.9% and 2.6% against 3%. At the crossings (`signoff sim crossings/driftchaos_crossings.toml rail_sense --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high --samples 0`) the errors are 69.6%, 6.2%, 12.2% and 6.1%. The cause is that the current comparison is made through a mirror whose output node err also drives the follower to the pass gate. err sits at 495 mV at tt, while vr is at 698 mV, so mp_sense carries the λ of a 0.5 um device over 200 mV more Vds than mp_sr, and at slow_cold err falls to 187 mV, where the reference pair nears triode. At ss, -20 C, 1.71 V with passives low the deck finds the core latched with X near the rail (as the crossings notes say), err at 46 mV and the rail in dropout.
+
+Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that the pass gate needs less swing. err rose to 730, 357 and 1053 mV and the error moved to 1.8% at tt, but to 18.4% at slow_cold and 30.2% at fast_hot, where mp_sense leaves saturation. The loop gain at fast_hot fell from 16.9 to 9.5 dB. The change was not kept. The comparison needs a node that does not also carry the pass gate's swing, a cascoded sense pair or a second gain stage, which is the gm servo's error amplifier (gm servo, attempts 5 and 6).
+
+## vm ripple, attempts on the replica and the rail
+
+Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. So neither the replica's conductance nor the rail capacitor sets the ripple. Its path was not traced in these runs. The likely one is the core's own currents into vm through the twins and copies, and then the fix belongs to the core's twin cancellation.
