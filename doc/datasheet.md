@@ -128,7 +128,7 @@ ngspice's devices are silent in a transient run, so the noise that seeds the cha
 | slow_cold | 1350 | 0.0033 to 0.0056 | 88.7 | 35.9 |
 | fast_hot | 2276 | 0.0071 to 0.0094 | 75.7 | 32.9 |
 
-The device noise reaches one Vu, the size of the attractor, within about 35 to 90 tau (0.1 to 0.3 us), well inside the 100 ns times the lag at which bits are compared. This is the entropy argument for a chaotic source: the state at each sample carries device noise amplified by the positive growth rate, and a stochastic model of this kind is what AIS 31 asks of a physical source. The model still seeds a fixed 0.01 Vu root tau, which lies above these estimates (pending).
+The device noise reaches one Vu, the size of the attractor, within about 35 to 90 tau (0.1 to 0.3 us), well inside the 100 ns times the lag at which bits are compared. This is the entropy argument for a chaotic source: the state at each sample carries device noise amplified by the positive growth rate, and a stochastic model of this kind is what AIS 31 asks of a physical source. The model bench runs the same `.noise` deck at each corner and seeds each state equation of the model from it.
 
 ## Power and area
 
@@ -160,7 +160,6 @@ Every item that is not met stands in signoff/pending with its best figure and re
 - With a this low the orbit lies close to a periodic window, so the spectral line reads 10.4% at fast_hot, and the model locks on one scroll at fast_hot.
 - Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
 - The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle.
-- lag1_autocorrelation misses at slow_cold (0.390), where tau is 4.6 ns, and model_agreement misses at tt (20.3%) and fast_hot (170%), while slow_cold agrees within 14.8%.
+- model_agreement misses at slow_cold (17.3%) and fast_hot (154%), where the model locks on one scroll, while tt agrees within 3.0%. The model's ones fraction is off balance at every corner (0.22, 0.37 and 0.02 at tt, slow_cold and fast_hot).
 - vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
-- The model's noise is not yet sized by the noise estimate.
 - The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet.
