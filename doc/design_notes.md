@@ -448,3 +448,7 @@ Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that th
 ## vm ripple, attempts on the replica and the rail
 
 Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. So neither the replica's conductance nor the rail capacitor sets the ripple. Its path was not traced in these runs. The likely one is the core's own currents into vm through the twins and copies, and then the fix belongs to the core's twin cancellation.
+
+## A circuit fault for the model bench
+
+The specification asks for one circuit fault that moves a figure of the model. The sign sink fault moves Delta, but with the per-side fit the model's ones fraction is out of its band without the fault as well, so no own row on it can judge the fault. We also tried a slip in a block that every fit deck simulates from its schematic, the rail loop's reference pair mn_ref1 and mn_ref2 drawn at L = 2 um in place of 1 um, which carries about half the current. With `signoff sim signoff/driftchaos.toml model --corner tt,slow_cold -j 2 --samples 0` on a scratch copy with the slip (extracted core), the fitted tau rose from 3.17 to 4.54 ns at tt and to 6.29 ns at slow_cold, and Vu to 139 mV at slow_cold. lag1_abs moved only to 0.046 and 0.163, so lag1_autocorrelation (at most 0.2), the one binding model row that passes, does not catch it. The slip was not registered, and fault_model stays open until a model row passes with margin at every corner.
