@@ -20,7 +20,7 @@ vcore core_vm_source core_vm 0
 ein in 0 vm 0 1
 vdrive drive 0 dc 0
 bst st 0 v=v(vm)+v(drive)
-xdut vdd 0 vgm in st stb pos neg integrator
+xdut 0 vgm in st stb pos neg integrator
 
 * Copies held at vm, each probe reads the current the cell delivers
 ecopy copy_hold 0 vm 0 1

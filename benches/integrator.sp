@@ -23,11 +23,11 @@ vdrive drive 0 dc 0 ac 1
 bin in_source 0 v=v(vm)+v(drive)
 rin in_source in 2k
 
-xdut vdd 0 vgm in st stb pos neg integrator
+xdut 0 vgm in st stb pos neg integrator
 xcst st 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32 MF=1 m=1
 
 * Next stage's input on st, its outputs at vm
-xnext vdd 0 vgm st st_next stb_next pos_next neg_next integrator
+xnext 0 vgm st st_next stb_next pos_next neg_next integrator
 enext hold_next 0 vm 0 1
 vnst st_next hold_next 0
 vnpos pos_next hold_next 0

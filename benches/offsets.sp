@@ -30,20 +30,20 @@ ehold hold 0 vm 0 1
 
 * Integrating unit: st held at vm, in servoed to zero current
 bic_in ic_in 0 v=v(vm)+1e8*i(vic_probe)
-xic vdd 0 vgm ic_in ic_st ic_stb ic_pos ic_neg integrator
+xic 0 vgm ic_in ic_st ic_stb ic_pos ic_neg integrator
 vic_probe ic_st hold 0
 vic_pos ic_pos hold 0
 vic_neg ic_neg hold 0
 
 * Copy unit straight from st (the y copy): st servoed to zero its current
 bcopy_st copy_st 0 v=v(vm)+1e8*i(vcopy_probe)
-xcopy vdd 0 vgm hold copy_st copy_stb copy_pos copy_neg integrator
+xcopy 0 vgm hold copy_st copy_stb copy_pos copy_neg integrator
 vcopy_probe copy_neg hold 0
 vcopy_pos copy_pos hold 0
 
 * Copy path through stb (the z and x copies), servoed the other way
 bstb_st stb_st 0 v=v(vm)-1e8*i(vstb_probe)
-xstb vdd 0 vgm hold stb_st stb_stb stb_pos stb_neg integrator
+xstb 0 vgm hold stb_st stb_stb stb_pos stb_neg integrator
 vstb_probe stb_pos hold 0
 vstb_neg stb_neg hold 0
 

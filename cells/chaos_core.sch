@@ -126,9 +126,6 @@ spiceprefix=X
 mult=1
 }
 N 0 -240 2300 -240 {lab=vdd}
-N 460 -240 460 -60 {lab=vdd}
-N 960 -240 960 -60 {lab=vdd}
-N 1460 -240 1460 -60 {lab=vdd}
 N 0 -160 1500 -160 {lab=vgm}
 N 0 300 2040 300 {lab=vss}
 N 0 0 400 0 {lab=vs}

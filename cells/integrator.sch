@@ -12,7 +12,6 @@ T {+gc copy} 1040 -380 0 0 0.35 0.35 {}
 T {-gc copy} 1340 -380 0 0 0.35 0.35 {}
 T {Keep the device instances in this order in the file.
 ngspice results move in the fourth digit when the element order of the netlist changes.} 0 400 0 0 0.2 0.2 {layer=8}
-C {devices/iopin.sym} 0 -320 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} 0 260 0 1 {name=p1 lab=vss}
 C {devices/iopin.sym} 0 -260 0 1 {name=p2 lab=vgm}
 C {devices/iopin.sym} 0 0 0 1 {name=p3 lab=in}
@@ -160,89 +159,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=mp_lim_a
-L=0.5
-W=1.55
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -60 0 0 {name=mp_lim_b
-L=0.5
-W=1.55
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 60 0 0 {name=mn_lim_a
-L=1
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 60 0 0 {name=mn_lim_b
-L=1
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
 N 0 -260 1420 -260 {lab=vgm}
 N 0 260 1420 260 {lab=vss}
 N 0 0 160 0 {lab=in}
 N 220 -260 220 -180 {lab=vgm}
 N 220 180 220 260 {lab=vss}
-N 220 -120 220 -90 {lab=dp}
-N 220 -90 360 -90 {lab=dp}
-N 220 -30 220 0 {lab=st}
-N 220 0 220 30 {lab=st}
-N 360 -30 360 0 {lab=st}
-N 360 0 360 30 {lab=st}
-N 220 90 220 120 {lab=dn}
-N 220 90 360 90 {lab=dn}
-C {devices/lab_wire.sym} 290 -90 0 0 {name=l24 lab=dp}
-C {devices/lab_wire.sym} 290 90 0 0 {name=l25 lab=dn}
-N 220 -60 250 -60 {lab=vgm}
-C {devices/lab_pin.sym} 250 -60 0 1 {name=l16 lab=vgm}
-N 360 -60 390 -60 {lab=vgm}
-C {devices/lab_pin.sym} 390 -60 0 1 {name=l17 lab=vgm}
-N 220 60 250 60 {lab=vss}
-C {devices/lab_pin.sym} 250 60 0 1 {name=l18 lab=vss}
-N 360 60 390 60 {lab=vss}
-C {devices/lab_pin.sym} 390 60 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 180 -60 0 0 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 320 -60 0 0 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 180 60 0 0 {name=l22 lab=vdd}
-C {devices/lab_pin.sym} 320 60 0 0 {name=l23 lab=vdd}
+N 220 -120 220 0 {lab=st}
+N 220 0 220 120 {lab=st}
 N 160 -150 180 -150 {lab=in}
 N 160 -150 160 0 {lab=in}
 N 160 0 160 150 {lab=in}
@@ -252,13 +175,9 @@ C {devices/lab_pin.sym} 250 -150 0 1 {name=l1 lab=vgm}
 N 220 150 250 150 {lab=vss}
 C {devices/lab_pin.sym} 250 150 0 1 {name=l2 lab=vss}
 T {3.5x the n width keeps gm
-flat within 5% over +-250 mV} 240 -215 0 0 0.2 0.2 {layer=8}
+flat within 5% over +-250 mV} 240 -110 0 0 0.2 0.2 {layer=8}
 T {full unit, gm about 0.7 mS,
 sets tau with the state cap} 240 185 0 0 0.2 0.2 {layer=8}
-T {output limit, two halves in triode at the unit's
-current: p gate on vss carries at most 3.7 Is at
-slow_cold (2.5 Is at fast_hot), n gate on vdd at most 3.4 Is;
-they leave 0.24 to 0.45 V across the unit at its trip} 20 300 0 0 0.2 0.2 {layer=8}
 N 220 0 460 0 {lab=st}
 C {devices/lab_wire.sym} 340 0 0 0 {name=l3 lab=st}
 N 520 -260 520 -180 {lab=vgm}

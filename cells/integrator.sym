@@ -13,9 +13,6 @@ L 4 -80 -40 -80 80 {}
 L 4 80 -40 80 80 {}
 T {@symname} 10 85 0 0 0.3 0.3 {}
 T {@name} 85 -55 0 0 0.2 0.2 {}
-B 5 -42.5 -62.5 -37.5 -57.5 {name=vdd dir=inout}
-L 7 -40 -60 -40 -40 {}
-T {vdd} -52 -36 0 0 0.2 0.2 {}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 L 7 0 100 0 80 {}
 T {vss} -10 60 0 0 0.2 0.2 {}

@@ -76,28 +76,14 @@ proc links {nets} {
     }
 }
 
-# One integrator, its units mirrored about the full unit, with a half of the
-# output limit on either side of it. The limit gates differ, so its NMOS is
-# shifted for the two gate straps to pass.
+# One integrator, its units mirrored about the full unit
 proc integrator {in st stb pos neg} {
-    set dp ${st}_dp
-    set dn ${st}_dn
     links [list $in $st $stb $pos $neg]
     foreach unit [list \
-            [list 2 7 $pos $stb] [list 2.12 7.42 $stb $st] limit [list 4 14 $st $in] \
-            limit [list 2 7 $stb $stb] [list 2 7 $neg $st]] {
-        if {$unit eq "limit"} {
-            column [list pfet 1.55 0.5 $st vss $dp vgm] [list nfet 0.5 1 $st vdd $dn vss] 0.6
-            continue
-        }
+            [list 2 7 $pos $stb] [list 2.12 7.42 $stb $st] [list 4 14 $st $in] \
+            [list 2 7 $stb $stb] [list 2 7 $neg $st]] {
         lassign $unit wn wp drain gate
-        set drain_p $drain
-        set drain_n $drain
-        if {$gate eq $in} {
-            set drain_p $dp
-            set drain_n $dn
-        }
-        column [list pfet $wp 0.5 $drain_p $gate vgm vgm] [list nfet $wn 0.5 $drain_n $gate vss vss]
+        column [list pfet $wp 0.5 $drain $gate vgm vgm] [list nfet $wn 0.5 $drain $gate vss vss]
     }
 }
 
@@ -151,7 +137,7 @@ gap $block_gap
 integrator y x xb vs vm
 gap $block_gap
 
-links {x s1 s2 r1 r2 pref nref vs vm vdd}
+links {x s1 s2 r1 r2 pref nref vs vm}
 column [list pfet 14 0.5 s1 x vgm vgm] [list nfet 4 0.5 s1 x vss vss]
 column [list pfet 1.2 0.5 s2 s1 vgm vgm] [list nfet 1 0.5 s2 s1 vss vss]
 column [list pfet 3.5 0.5 r1 s1 vgm vgm] [list nfet 1 0.5 r1 s1 vss vss]

@@ -380,3 +380,59 @@ Lengths and voltages are in tau and Vu (Vu 101.0, 112.6 and 97.8 mV). The model 
 The clean-clone CI run of the previous change failed on rail_start_lock, which had passed on the schematic core. `signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0` (chaos_core extracted) showed every one of the eight starts crossing vm 49 to 50 times each way in 2 us, but with X swinging from 565 mV below vm to 487 mV above it through the second microsecond. All eight starts settle on the same cycle, which is the rail-to-rail cycle that the design review's rail-start fault describes for transconductors that stay linear far from vm. The chaos bench, which starts near vm, stays on the chaotic attractor at the same corner.
 
 The cause is that the ic outputs still have no current limit (ic_current_limit reads 14 to 21 times Is against 4). The fix is the limit device that the review names, which sits in triode in normal use. It changes the integrator and the drawn core, so it was not made in this change, and the row stands in the pending list.
+
+## Output current limit of the integrating unit
+
+The design review's rail-start fault asks for every ic output to be limited to 4 Is by a device that sits in triode in normal use. We drew one in the integrator and the drawn core, met the limit at the three corners and cleared the rail-start lock at slow_cold, but the extracted core then locked onto one scroll at fast_hot. The change was therefore not adopted. It is kept in the branch's history as its own commit, and the commit after it restores the unlimited unit.
+
+### Where the limit goes
+
+A device in series with each source of the ic pair was tried first, in scratch copies of the integrator deck (`signoff sim signoff/driftchaos.toml integrator --corner tt --samples 0`, extracted core, the unit edited in run.sp). The unit's overdrive is only about 0.2 V, so every millivolt the limiter drops at the trip comes off the unit's current as well as degenerating its gm. With both limiters gated from vm and sized for a limit of 3.7 Is at tt, gm fell from 659 to 383 uS (tau 3.17 to 5.60 ns). With ideal gate biases and limits of 1.5 to 3.3 Is, gm was 237 to 289 uS. In the runs that limit at 2.5 Is or more, gm was only 2.7 to 3.5 times the limit current per volt, where an ideal limit at 4 Is (gm times 2 Vu equals 4 Is) has 5.
+
+A device in each drain, between the unit and st, leaves the unit's gm alone while the unit stays saturated. When the input turns one side fully on, that side's unit leaves saturation and the series device's channel sets the current. The NMOS is gated from vdd and the PMOS from vss, so both are in triode at the trip.
+
+| Device | Size (W/L, um) | Gate | Limit at slow_cold, tt, fast_hot |
+|---|---|---|---|
+| mp_lim_a, mp_lim_b | 1.55/0.5 each, LVT | vss | 3.70, 3.16 and 2.51 Is |
+| mn_lim_a, mn_lim_b | 0.5/1 each, LVT | vdd | 3.51, 3.22 and 2.81 Is |
+
+Each pair is drawn as two halves, one on either side of the integrating unit, and the NMOS is shifted so that the two gate straps pass. The core grew from 154.8 x 151.6 um to 178.0 x 154.6 um. DRC and LVS were clean (`signoff run signoff/chaos_core.toml`), and state_cap_spread read 10.5%, 10.4% and 9.6% at tt, slow_cold and fast_hot.
+
+### Results
+
+From `signoff sim signoff/driftchaos.toml integrator --corner tt,slow_cold,fast_hot -j 2 --samples 0` on the extracted core, before and with the limit:
+
+| Figure | tt before | tt limit | slow_cold before | slow_cold limit | fast_hot before | fast_hot limit |
+|---|---|---|---|---|---|---|
+| ic_limit_ratio | 18.0 | 3.22 | 20.9 | 3.69 | 14.3 | 2.82 |
+| gm (uS) | 659 | 577 | 510 | 462 | 762 | 525 |
+| tau_ns | 3.17 | 3.70 | 4.64 | 5.10 | 2.48 | 3.71 |
+| dc_gain | 34.8 | 48.5 | 39.1 | 102.5 | 26.2 | 11.1 |
+| lin_pct | 4.8 | 41.4 | 20.1 | 26.7 | 7.7 | 38.8 |
+| gc_rs | 0.586 | 0.588 | 0.487 | 0.492 | 0.607 | 0.610 |
+
+rail_starts at slow_cold found no stuck start (fewest crossings 24, largest excursion 346.6 mV in the second microsecond), where all eight had locked before (`signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0`). The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner slow_cold,fast_hot,tt -j 2 --samples 0`) read:
+
+| Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
+|---|---|---|---|---|---|
+| tt | 2.8 | 16.4 | 0.325 | 33 | 196 |
+| slow_cold | 5.5 | 15.5 | 0.43 | 26 | 191 |
+| fast_hot | 85.4 | 87.7 | 0 | 0 | 0 |
+
+So the limit breaks centroid, ones_fraction, startup_crossings and the bit rows at fast_hot, and the ones fraction at tt. At tt, core_a read a_eff 0.414 (0.411 before), a weight spread of 38.7% (43.0%) and Vu 98.9 mV (101.0 mV), and loop_lag read 0.085 tau (0.092), with tau at 4.03 ns in that deck (`signoff sim signoff/driftchaos.toml core_a loop_lag --corner tt --samples 0`).
+
+### Why fast_hot fails
+
+At fast_hot vgm sits only 0.53 V above vm, and the unit carries 46 uA (1.26 Is) on its PMOS side at the trip, against 17 uA (0.58 Is) at slow_cold. A triode device that stops the current at 4 Is must carry a third of that current in normal use, which costs it about 0.28 V. That leaves the ic PMOS 0.24 V, at the edge of saturation, so the DC gain falls from 26 to 11 and the unit's two sides lose current unequally (N 55 uA, P 46 uA, about 17 mV referred to the input). The LVT PMOS gated from vss also limits at a higher multiple of Is at slow_cold than at fast_hot (3.70 against 2.51 Is), because its limit follows the rail and the device corner rather than the bandgap current, so it cannot be made stronger at fast_hot without passing 4 Is at slow_cold. A standard-threshold PMOS tracks the right way, but with 1.24 to 1.40 V of gate drive it leaves the ic PMOS in deep triode (0.10 to 0.16 V across it).
+
+Scratch chaos runs at fast_hot on copies of the extracted netlist with the sizes edited separate the causes:
+
+| Variant (each half) | line_pct | ones_fraction | startup_crossings |
+|---|---|---|---|
+| ic PMOS 16 um, limit PMOS 1.8 um (sides balanced within 2 uA) | 99.9 | 0 | 0 |
+| limit PMOS 3.0 um, limit NMOS 0.5/0.5 um | 98.1 | 0.02 | 0 |
+| limit PMOS 4.0 um, limit NMOS 1.0/0.5 um | 80.0 | 0.04 | 20 |
+| limit NMOS only (limit PMOS 20 um) | 77.0 | 0.92 | 23 |
+| neither limit (PMOS 40 um, NMOS 20/0.5 um) | 7.5 | 0.465 | 27 |
+
+The wider core (wiring on vs 98 fF against 88 fF at tt) and the loads of the series devices alone pull the centroid at fast_hot to 14.4 MHz, and every limit tried, even those far weaker than the one sized above, moves the fast_hot orbit into the periodic window that the spectral_line row already brushes (10.4% before). A limit that holds needs either more headroom above vm at fast_hot or a core whose a and leak are at their budgets, so that its attractor is not held by the units' saturation.
