@@ -411,7 +411,7 @@ From `signoff sim signoff/driftchaos.toml integrator --corner tt,slow_cold,fast_
 | lin_pct | 4.8 | 41.4 | 20.1 | 26.7 | 7.7 | 38.8 |
 | gc_rs | 0.586 | 0.588 | 0.487 | 0.492 | 0.607 | 0.610 |
 
-rail_starts at slow_cold found no stuck start (fewest crossings 24, largest excursion 346.6 mV in the second microsecond), where all eight had locked before (`signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold --samples 0`). The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner slow_cold,fast_hot,tt -j 2 --samples 0`) read:
+rail_starts at slow_cold found no stuck start (fewest crossings 24, largest excursion 346.6 mV in the second microsecond), where all eight had locked before, but at fast_hot all eight starts were stuck on one scroll with no crossing (largest excursion 131.8 mV), where none had been before (`signoff sim signoff/driftchaos.toml rail_starts --corner slow_cold` and `--corner fast_hot`, `--samples 0`). The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner slow_cold,fast_hot,tt -j 2 --samples 0`) read:
 
 | Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
 |---|---|---|---|---|---|
