@@ -28,15 +28,7 @@ module tb_trng_ctrl;
   time last_fall = 0;
   logic rst_n_at_fall;
 
-  trng_ctrl dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .en       (en),
-      .raw      (raw),
-      .bit_out  (bit_out),
-      .bit_valid(bit_valid),
-      .alarm    (alarm)
-  );
+  trng_ctrl dut (.*);
 
   // Clock, rising at multiples of the period
   initial begin

@@ -51,15 +51,7 @@ module tb_trng_health;
   );
 `endif
 
-  trng_ctrl dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .en       (en),
-      .raw      (raw),
-      .bit_out  (bit_out),
-      .bit_valid(bit_valid),
-      .alarm    (alarm)
-  );
+  trng_ctrl dut (.*);
 
   // Reference model of both tests
   logic        model_alarm = 1'b0;
