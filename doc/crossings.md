@@ -6,7 +6,7 @@ The corners that CI runs pair slow transistors with a low supply, cold and high 
 
 The run was made on 2026-12-24 with this command:
 
-    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop integrator core_a sign_vi copy_lin loop_lag offsets sa_comp vu_ref vu_ref_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
+    signoff sim crossings/driftchaos_crossings.toml bias_gm bias_start vm_start rail_loop rail_sense integrator core_a sign_vi copy_lin loop_lag offsets sa_comp vu_ref vu_ref_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --out build/signoff/driftchaos_crossings
 
 ## Corners
 
@@ -36,6 +36,7 @@ The status is the one signoff gives over the four corners.
 | comparator_kick | `sa_comp.kick_mv` | at most 2 mV | 0.1029 | 0.007416 | 0.06477 | 0.0519 | met on the schematic |
 | comparator_resolution | `sa_comp.resolve_1mv` | at least 1 | 1 | 1 | 1 | 1 | met on the schematic |
 | comparator_delay | `sa_comp.delay_ns` | at most 20 ns | 3.168 | 1.837 | 2.259 | 2.259 | met on the schematic |
+| rail_sense | `rail_sense.sense_error_pct` | at most 3 % | 69.62 | 6.168 | 12.22 | 6.105 | missed on the schematic, 4 outside |
 | weight_spread | `core_a.weight_spread_pct` | at most 3 % | 104.8 | 95.76 | 44.49 | 42.78 | missed on the schematic, 4 outside |
 | vu | `core_a.vu_mv` | 90 to 110 mV | 134.6 | 93.83 | 107.8 | 95.77 | missed on the schematic, 1 outside |
 | copy_linearity | `copy_lin.copy_lin_pct` | at most 10 % | 31.3 | 52.68 | 22.12 | 16.29 | missed on the schematic, 4 outside |
@@ -94,6 +95,11 @@ The status is the one signoff gives over the four corners.
 | rail_loop | phase_at_unity | -45.76 | -98.14 | -103.9 | -103.5 |
 | rail_loop | unity_mhz | 7.201 | 66.08 | 105 | 71.56 |
 | rail_loop | phase_margin_deg | 134.2 | 81.86 | 76.08 | 76.54 |
+| rail_sense | sense_ua | 6.095 | 20.26 | 21.73 | 15.73 |
+| rail_sense | target_ua | 20.06 | 19.08 | 24.75 | 16.75 |
+| rail_sense | sense_error_pct | 69.62 | 6.168 | 12.22 | 6.105 |
+| rail_sense | err_mv | 46.18 | 749.2 | 421.6 | 552 |
+| rail_sense | vgm_mv | 1344 | 1135 | 1358 | 1288 |
 | integrator | gain_1k | 39.65 | 27.17 | 34.38 | 35.16 |
 | integrator | unity_hz | 4.195e+07 | 4.077e+07 | 6.201e+07 | 4.137e+07 |
 | integrator | gm_us | 525.9 | 608.8 | 727.2 | 607.9 |
