@@ -159,7 +159,8 @@ Every item that is not met stands in signoff/pending with its best figure and re
 - The core's a sits near 0.5 (effective_a 0.26 to 0.48 against 0.744 to 0.82) because gc RS is 0.49 to 0.61 by design and the copies lose gain away from vm. The integrator's tau (2.4 to 4.6 ns), DC gain (26 to 39) and the loop lag at fast_hot miss their budgets as well. The attempts on the core's a, leak and rail loop are in the design notes.
 - With a this low the orbit lies close to a periodic window, so the spectral line reads 10.4% at fast_hot, and the model locks on one scroll at fast_hot.
 - Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
-- The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle.
+- The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle. A triode device in each drain of the ic pair held the output within 2.8 to 3.7 Is and cleared those starts, but it left too little headroom at fast_hot, where the core then locked onto one scroll, so it was not adopted.
+- The rail loop holds its half replica 9.0%, 27.9% and 2.6% away from its target current at tt, slow_cold and fast_hot (rail_sense, against 3%), and it is in dropout at ss, -20 C, 1.71 V with passives low. The comparison is made through a mirror whose output also drives the pass gate.
 - model_agreement misses at slow_cold (17.3%) and fast_hot (154%), where the model locks on one scroll, while tt agrees within 3.0%. The model's ones fraction is off balance at every corner (0.22, 0.37 and 0.02 at tt, slow_cold and fast_hot).
 - vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
-- The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet.
+- The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet. A slip that halves the rail loop's reference moved the fitted tau by 40% and still left lag1_abs inside its limit.
