@@ -445,6 +445,36 @@ With `signoff sim signoff/driftchaos.toml rail_sense --corner tt,slow_cold,fast_
 
 Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that the pass gate needs less swing. err rose to 730, 357 and 1053 mV and the error moved to 1.8% at tt, but to 18.4% at slow_cold and 30.2% at fast_hot, where mp_sense leaves saturation. The loop gain at fast_hot fell from 16.9 to 9.5 dB. The change was not kept. The comparison needs a node that does not also carry the pass gate's swing, a cascoded sense pair or a second gain stage, which is the gm servo's error amplifier (gm servo, attempts 5 and 6).
 
+## Rail loop sense, attempt 2
+
+Attempt 2 replaced the follower with an error amplifier that holds err at vr. mp_sense and the reference pair stay as they are, and err now feeds one input of the symmetrical OTA of the gm servo (gm servo, attempt 5), with vr on the other. The OTA has a PMOS pair of W 2 um and L 2 um on one pbias unit, diode loads and a mirror output that drives the pass gate from ground to near vdd. With err at vr, mp_sense sees the Vds of mp_sr, so only the reference pair's drain (at vr instead of nbias) is left between the sense current and its target. c_comp became a Miller capacitor from vgm to the pass gate, and rail_loop took the closed-loop deck of the servo (voltage and current injection at the pass gate), because the amplifier's output is a high-impedance node. The cell had 18 MOSFETs instead of 11.
+
+The compensation was sized in scratch decks (the signoff run.sp with the cell as a subcircuit). With the Miller capacitor at 8 x 8 um the phase margin was only 15, 26 and 24 degrees at tt, slow_cold and fast_hot, and a capacitor from err to vss in addition made it worse (-8 degrees at tt), since err is now a second high-impedance node. At 18 x 18 um the margin was 79 to 87 degrees, and at 26 x 26 um 109 to 116 degrees. We kept 18 x 18 um. Above the unity crossing the loop gain flattens at -3.8 to -4.7 dB up to 2 GHz, where |1 + T| stays above 1.01, as with the servo. With the 2 x 2 um capacitor of the planted fault the margin falls to -24, -16 and -15 degrees, so the fault would still be caught, but its patch no longer applies to a cell with an 18 x 18 um c_comp and would need its context changed with the cell.
+
+Figures from `signoff sim signoff/driftchaos.toml rail_sense rail_loop vm_start --corner tt,slow_cold,fast_hot -j 2 --samples 0` and `signoff sim crossings/driftchaos_crossings.toml rail_sense --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --samples 0` (chaos_core extracted, the rest schematic), with the present loop for comparison:
+
+| Corner | sense error (%) | present loop (%) | err (mV) | vgm (V) | phase margin (deg) | unity (MHz) | vm settle (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.76 | 8.98 | 708 | 1.340 | 79.1 | 27.1 | 263 |
+| slow_cold | 0.72 | 27.9 | 715 | 1.466 | 82.8 | 19.4 | 398 |
+| fast_hot | 0.68 | 2.60 | 714 | 1.244 | 86.8 | 31.2 | 197 |
+| slow_cold_rc_low | 0.47 | 69.6 | 743 | 1.535 | | | |
+| fast_hot_rc_high | 0.81 | 6.17 | 662 | 1.122 | | | |
+| typical_rc_low | 0.68 | 12.2 | 730 | 1.390 | | | |
+| typical_rc_high | 0.82 | 6.11 | 692 | 1.303 | | | |
+
+So the sense error is within 0.9% everywhere, and the loop regulates at the ss crossing (vgm at 1.535 V), where the present loop is in dropout. The DC loop gain rose from 17 to 20 dB to 40 to 45 dB, and the phase margin stays above 60 degrees. vm settles later than with the present loop (139 to 172 ns), but within the row's 500 ns. vm_ripple read 18.4, 21.8 and 25.9 mV against 19.3, 26.6 and 25.2 mV.
+
+The chaos bench did not hold (`signoff sim signoff/driftchaos.toml chaos --corner tt,fast_hot -j 2 --samples 0` and `--corner slow_cold`, chaos_core extracted):
+
+| Corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | power_mw | bits_ok |
+|---|---|---|---|---|---|---|
+| tt | 4.2 (5.5) | 18.4 (20.5) | 0.265 (0.405) | 27 (28) | 1.27 (1.19) | 197 (198) |
+| slow_cold | 5.5 (5.6) | 16.1 (16.9) | 0.465 (0.50) | 33 (27) | 0.92 | 197 (198) |
+| fast_hot | 6.4 (10.4) | 17.6 (18.1) | 0.455 (0.51) | 53 (37) | 1.85 | 195 (195) |
+
+The figures in parentheses are the present loop's, from the results table. The ones fraction at tt leaves its band (0.38 to 0.62), so the attempt was not adopted, although the line at fast_hot falls inside its limit. The cause is the core's sensitivity rather than the loop. Held at its target, the rail at tt rises by 22 mV, the units' current by 11% (18.1 to 20.1 uA in the sense copy), and the integrator bench at tt reads gc RS of 0.637 against 0.586 and tau of 3.04 ns against 3.17 ns (`signoff sim signoff/driftchaos.toml integrator --corner tt --samples 0`). That gc RS is above the gm_rs_spread band (0.557 to 0.6156) at tt, where the present loop is inside it. With a at 0.41 to 0.48 the orbit sits near a periodic window, and a change of a few percent in gc moves the ones fraction, as with the gm servo. The amplifier is the right form for this loop once the core's a and leak are at their budgets. Then the reference current should be set for the wanted gc with the sense exact, instead of relying on the present loop's 9% shortfall at tt.
+
 ## vm ripple, attempts on the replica and the rail
 
 Two changes to vm_replica were tried with `signoff sim signoff/driftchaos.toml vm_start rail_loop --corner tt,slow_cold,fast_hot --samples 0` (extracted core), and neither was kept. Four replicas in parallel (mn_rep and mp_rep with mult = 4) left the ripple at tt at 19.3 mV, so the replica's own conductance does not set it, and at slow_cold vm then took 3.9 us to settle. A rail capacitor of 40 um by 40 um in place of 16 um by 16 um moved the ripple to 19.9, 120 and 25.3 mV and the rail's phase margin at tt to 56.5 degrees. So neither the replica's conductance nor the rail capacitor sets the ripple. Its path was not traced in these runs. The likely one is the core's own currents into vm through the twins and copies, and then the fix belongs to the core's twin cancellation.
