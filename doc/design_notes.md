@@ -449,7 +449,7 @@ Attempt 1 widened the pass device to 120 um and the follower to 8 um, so that th
 
 Attempt 2 replaced the follower with an error amplifier that holds err at vr. mp_sense and the reference pair stay as they are, and err now feeds one input of the symmetrical OTA of the gm servo (gm servo, attempt 5), with vr on the other. The OTA has a PMOS pair of W 2 um and L 2 um on one pbias unit, diode loads and a mirror output that drives the pass gate from ground to near vdd. With err at vr, mp_sense sees the Vds of mp_sr, so only the reference pair's drain (at vr instead of nbias) is left between the sense current and its target. c_comp became a Miller capacitor from vgm to the pass gate, and rail_loop took the closed-loop deck of the servo (voltage and current injection at the pass gate), because the amplifier's output is a high-impedance node. The cell had 18 MOSFETs instead of 11.
 
-The compensation was sized in scratch decks (the signoff run.sp with the cell as a subcircuit). With the Miller capacitor at 8 x 8 um the phase margin was only 15, 26 and 24 degrees at tt, slow_cold and fast_hot, and a capacitor from err to vss in addition made it worse (-8 degrees at tt), since err is now a second high-impedance node. At 18 x 18 um the margin was 79 to 87 degrees, and at 26 x 26 um 109 to 116 degrees. We kept 18 x 18 um. Above the unity crossing the loop gain rises again to a peak of -3.8 to -4.7 dB at 140 to 200 MHz and falls to -15 to -17 dB at 2 GHz, and |1 + T| stays above 1.01 over the swept 1 kHz to 2 GHz, as with the servo. With the 2 x 2 um capacitor of the planted fault the margin falls to -24, -16 and -15 degrees, so the fault would still be caught, but its patch no longer applies to a cell with an 18 x 18 um c_comp and would need its context changed with the cell.
+The compensation was sized in scratch decks (the signoff run.sp with the cell as a subcircuit). With the Miller capacitor at 8 x 8 um the phase margin was only 15, 26 and 24 degrees at tt, slow_cold and fast_hot, and a capacitor from err to vss in addition made it worse (-8 degrees at tt), since err is now a second high-impedance node. At 18 x 18 um the margin was 79 to 87 degrees, and at 26 x 26 um 109 to 116 degrees. We kept 18 x 18 um. Above the unity crossing the loop gain stays below 0 dB, with its highest value above 100 MHz of -3.8 to -4.7 dB at 140 to 200 MHz and -15 to -17 dB at 2 GHz, and |1 + T| stays above 1.01 over the swept 1 kHz to 2 GHz, as with the servo. With the 2 x 2 um capacitor of the planted fault the margin falls to -24, -16 and -15 degrees, so the fault would still be caught, but its patch no longer applies to a cell with an 18 x 18 um c_comp and would need its context changed with the cell.
 
 Figures from `signoff sim signoff/driftchaos.toml rail_sense rail_loop vm_start --corner tt,slow_cold,fast_hot -j 2 --samples 0` and `signoff sim crossings/driftchaos_crossings.toml rail_sense --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2 --samples 0` (chaos_core extracted, the rest schematic), with the present loop for comparison:
 
