@@ -508,3 +508,58 @@ Scratch chaos runs at fast_hot on copies of the extracted netlist with the sizes
 | neither limit (PMOS 40 um, NMOS 20/0.5 um) | 7.5 | 0.465 | 27 |
 
 The wider core (wiring on vs 98 fF against 88 fF at tt) and the loads of the series devices alone pull the centroid at fast_hot to 14.4 MHz, and every limit tried, even those far weaker than the one sized above, moves the fast_hot orbit into the periodic window that the spectral_line row already brushes (10.4% before). A limit that holds needs either more headroom above vm at fast_hot or a core whose a and leak are at their budgets, so that its attractor is not held by the units' saturation.
+
+## Output current limit, attempt 2
+
+The second attempt puts the limit device on the source side of each ic device and gates it from a diode that carries a copy of Is, so that the limit follows Is instead of the rail. A PMOS (mp_lim) sits between vgm and the source of mp_ic, and its gate glp comes from a PMOS diode on vgm fed by an NMOS with its gate on nref. The NMOS side is the mirror image on vss, with the diode gln fed from pref. One diode pair serves the three units of the core. The bias copies are the sign circuit's own sink and tail devices (nfet 1.97/1, pfet 4/1), about Is/3 each, so the limit devices are twelve times (eleven in the chosen sizes) their diodes. The change was not adopted, because the extracted core locks onto one scroll at fast_hot and integrator_linearity, met before, misses at tt.
+
+### Runs
+
+Every figure comes from scratch copies of the run folders that `signoff sim signoff/driftchaos.toml integrator --corner tt,slow_cold,fast_hot -j 2 --samples 0` and `signoff sim signoff/driftchaos.toml chaos --corner tt,fast_hot -j 2 --samples 0` wrote. In the integrator deck the two units (xdut and xnext, schematic) were replaced by a copy with the limit devices, and the diodes were placed beside them on the deck's nref and pref. In the chaos deck the six ic devices of the extracted core were edited in a copy of its netlist, with the devices and diodes added inside chaos_core and no wiring added. The chaos figures come from benches/chaos_post.py on each raw file.
+
+| Variant | Diodes P, N (W/L, um) | Limit P, N (W/L, um) |
+|---|---|---|
+| a | 3/0.5, 1/0.5 | 36/0.5, 12/0.5 |
+| a4 | 12/0.5, 4/0.5 | 144/0.5, 48/0.5 |
+| b1 | 24/1, 8/1 | 288/1, 96/1 |
+| b2 | 24/1, 8/1 | 264/1, 88/1 |
+| c1 | 24/1, 8/1 | 528/1, 176/1 |
+| c2 | 96/1, 32/1 | 4 x 264/1, 4 x 88/1 |
+
+Integrator bench, at tt, slow_cold and fast_hot:
+
+| Variant | ic_limit_ratio | gm (uS) | tau_ns | dc_gain | lin_pct |
+|---|---|---|---|---|---|
+| none | 18.0, 20.9, 14.3 | 659, 510, 762 | 3.17, 4.64, 2.48 | 34.8, 39.1, 26.2 | 4.8, 20.1, 7.7 |
+| a | 4.80, 5.57, 4.18 | 397, 343, 419 | 5.41, 6.86, 4.60 | 37.3, 40.7, 28.5 | 27.4, 30.1, 20.2 |
+| a4 | 4.46, 4.74, 4.25 | 461, 381, 505 | 4.65, 6.14, 3.79 | 36.5, 40.4, 27.6 | 26.8, 29.5, 20.2 |
+| b1 | 4.04, 4.16, 3.97 | 477, 396, 518 | 4.45, 5.88, 3.65 | 35.8, 40.0, 27.2 | 22.6, 20.9, 18.8 |
+| b2 | 3.72, 3.82, 3.65 | 463, 388, 500 | 4.58, 6.01, 3.78 | 35.9, 40.0, 27.3 | 24.0, 23.0, 19.6 |
+| c1 | 7.22, 7.46, 6.89 | 552, 444, 618 | 3.83, 5.27, 3.06 | 35.4, 39.9, 26.6 | 14.3, 10.4, 13.9 |
+| c2 | 3.71, 3.78, 3.80 | 507, 414, 559 | 4.16, 5.62, 3.34 | 35.7, 40.0, 26.9 | 25.6, 24.9, 21.0 |
+
+With L = 1 um the limit tracks Is within 5% over the corners (b2 reads 3.65 to 3.82), against 3.70 to 2.51 Is for the rail-gated device of attempt 1, and the DC gain keeps its value. gc_rs moves by less than 2% in every variant, since the copies carry no limit, so a is not changed and the cost falls on tau.
+
+At the unit's normal current the b2 devices drop 22.9 and 16.3 mV (P, N) at tt, 12.5 and 8.5 mV at slow_cold and 38.0 and 28.1 mV at fast_hot. The rail is set by the replica, which has no limit device, so these drops come off the gate drive of the ic devices. Their current falls from 36 to 28 and 29 uA at tt and from 59 to 44 and 46 uA (1.20 and 1.25 Is) at fast_hot, which takes about 12% of the devices' gm at tt. The series drop then degenerates each side by another 15 to 20%, since the ic devices work at gm/Id of 6.6 to 11 per volt, and together this is the 30% gm loss of b2 at tt. The diodes take 11.0, 9.8 and 12.5 uA each at the three corners, about 23 uA for the whole core. The drop cannot be made much smaller, since the device must reach 4 Is from only 2.3 times its normal current at fast_hot (3.4 at tt). At L = 1 um it works in moderate inversion, and four times the width (c2) still lost 23% of gm at tt.
+
+Chaos bench on the extracted core:
+
+| Variant, corner | line_pct | centroid_mhz | ones_fraction | startup_crossings | bits_ok |
+|---|---|---|---|---|---|
+| none, tt | 5.5 | 20.5 | 0.405 | 28 | 198 |
+| none, fast_hot | 10.4 | 18.1 | 0.51 | 37 | 195 |
+| b2, tt | 5.9 | 13.1 | 0.35 | 15 | 196 |
+| b2, fast_hot | 96.8 | 30.0 | 0.018 | 0 | 0 |
+| b2 with twelve-finger junctions, fast_hot | 95.5 | 29.9 | 0.031 | 0 | 0 |
+| c1, fast_hot | 9.6 | 36.0 | 0 | 11 | 38 (38 valid) |
+| c2, fast_hot | 100.0 | 33.9 | 0.07 | 0 | 0 |
+
+b2 and the earlier variants use single-stripe junction areas for the wide devices, and b2 was rerun with twelve fingers to check that the diffusion on the sources of the ic devices was not the cause. rail_starts was not run at slow_cold, since the chaos bench did not hold.
+
+### Why it fails
+
+At fast_hot every variant, including c1 with a limit of 7 Is and half the drop, stops the orbit: b2 and c2 lock onto the lower scroll from the start, and c1 gives 11 crossings and then stays on one side (ones fraction 0). At tt b2 keeps its line and bits but loses 30% of gm, so the centroid falls to 13.1 MHz, below the specification's 15 MHz, and the ones fraction to 0.35. This agrees with attempt 1, where every limit tried moved the fast_hot orbit into the same lock.
+
+The linearity row is a second obstacle. It takes the chord of the unit's current over +-240 mV, and even an ideal limit at 4 Is caps that chord at 4 Is / 0.24 V, which is 544, 486 and 613 uS at tt, slow_cold and fast_hot. Against the unlimited gm of 659, 510 and 762 uS this is already an error of 17.5%, 4.7% and 19.6%. Because the gm of a unit is about 2.07 gc and Vu is Is/gc, 4 Is covers +-240 mV only while Vu is at least 124 mV, above the specification's range of 90 to 110 mV for Vu. A triode device bends well before its limit, so b1, b2 and c2 read 22.6 to 25.6% at tt, and only c1, which limits at 7 Is, keeps the row met.
+
+A limit that holds needs a sharper knee than a triode device gives, at no more than about 10 mV of drop in normal use, for example a clamp that conducts only above about 3 Is. None was tried here.
