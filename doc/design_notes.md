@@ -596,6 +596,6 @@ A limit that holds needs a sharper knee than a triode device gives, at no more t
 
 ## Rail loop sense, attempt 3
 
-Attempt 2 held the replica at its real target, so the units' current rose and gc RS at tt went above its band. Attempt 3 kept its amplifier and Miller capacitor and narrowed the two reference units from W = 2 um to 1.7 um, so that gc RS returns to the middle of its band (the rail_sense bench's target copy was narrowed with them). With `signoff sim signoff/driftchaos.toml integrator rail_sense --corner tt,slow_cold,fast_hot -j 3 --samples 0` (chaos_core extracted, the rest schematic) the sense error was 0.59, 0.52 and 0.58%, gc RS 0.575, 0.565 and 0.566, which meets gm_rs_spread at all three corners for the first time, and integrator_linearity was met at all three (5.3, 12.9 and 8.4%). The integrator bench's tau rose to 6.06 ns at slow_cold, where its unity frequency now sees a rail that the slower loop leaves softer in the chaos band (an apparent state capacitance of 3.5 pF against 2.2 pF at tt).
+Attempt 2 held the replica at its real target, so the units' current rose and gc RS at tt went above its band. Attempt 3 kept its amplifier and Miller capacitor and narrowed the two reference units from W = 2 um to 1.7 um, so that gc RS returns to the middle of its band (the rail_sense bench's target copy was narrowed with them). With `signoff sim signoff/driftchaos.toml integrator rail_sense --corner tt,slow_cold,fast_hot -j 3 --samples 0` (chaos_core extracted, the rest schematic) the sense error was 0.59, 0.52 and 0.58%, gc RS 0.575, 0.565 and 0.566, which meets gm_rs_spread at all three corners, and integrator_linearity was met at all three (5.3, 12.9 and 8.4%). The integrator bench's tau rose to 6.06 ns at slow_cold, where its unity frequency now sees a rail that the slower loop leaves softer in the chaos band (an apparent state capacitance of 3.5 pF against 2.2 pF at tt).
 
 The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot -j 3 --samples 0`) read a line of 5.3, 4.6 and 57.0% and a ones fraction of 0.355, 0.495 and 0.07. The core locked on one scroll at fast_hot and the tt ones fraction left its band, so the change was not adopted. As with the gm servo, a loop that holds the units' current closely is only worth adopting once the core's a and leak are at their budgets, because at a near 0.45 the orbit moves between chaos and a near-periodic cycle with a few percent of gc.
