@@ -57,7 +57,7 @@ vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_hig
 The table below holds every row of the specification and of the project's own budgets at each corner, with its source, and doc/datasheet.md holds the same table with the rest of the datasheet. Both are written by tools/results_table.py from the values of the runs that it names. A row that is missed stands in signoff/pending with its reason. The design notes give the detail of the model, agree, logic and flow benches, and doc/noise.md that of the noise estimate.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit f0a12b0 (2026-12-24, `make test`, 1808 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 475c429 (2026-12-24, `make test`, 1686 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -66,18 +66,18 @@ Written by tools/results_table.py from the clean-clone run of `.ci/run` on commi
 | ones_fraction | 0.38 to 0.62 | 0.405 | 0.5 | 0.51 | chaos_core extracted, the rest schematic | met |
 | ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
 | startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
-| lag1_autocorrelation | at most 0.2 | 0.06843 | 0.3897 | 0.0212 | model, fitted from the extracted core | missed, pending |
+| lag1_autocorrelation | at most 0.2 | 0.07151 | 0.08994 | 0.01889 | model, fitted from the extracted core | met |
 | power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 20.33 | 14.81 | 170.3 | model against the extracted core | missed, pending |
-| min_entropy | at least 0.95 | 0.7527 | 0.8835 | 0.03051 | model, fitted from the extracted core | missed (stretch) |
-| lag1_autocorrelation_20mhz | at most 0.2 | 0.1602 | 0.5831 | 0.02186 | model, fitted from the extracted core | missed (stretch) |
+| model_agreement | at most 15 % | 2.988 | 17.32 | 154 | model against the extracted core | missed, pending |
+| min_entropy | at least 0.95 | 0.361 | 0.6566 | 0.02705 | model, fitted from the extracted core | missed (stretch) |
+| lag1_autocorrelation_20mhz | at most 0.2 | 0.08857 | 0.319 | 0.01906 | model, fitted from the extracted core | missed (stretch) |
 | function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
 | function | at least 190 | 198 | 198 | 195 | chaos_core extracted, the rest schematic | met |
 | bias_startup | at most 500 ns | 47.45 | 57.95 | 40.5 | chaos_core extracted, the rest schematic | met |
 | vm_startup | at most 500 ns | 138.7 | 172 | 146.7 | chaos_core extracted, the rest schematic | met |
 | rail_stability | at least 60 deg | 74.54 | 80.44 | 77.14 | chaos_core extracted, the rest schematic | met |
-| logic_bench | at most 0 | 0 |  |  | RTL (Icarus) | met |
-| logic_reset | at most 0 | 0 |  |  | RTL (Icarus) | met |
+| logic_bench | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
+| logic_reset | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow | met |
 | flow_setup_slack | at least 0 ns | 27.43 |  |  | OpenROAD flow | met |
 | flow_hold_slack | at least 0 ns | 0.171 |  |  | OpenROAD flow | met |
@@ -93,6 +93,7 @@ Written by tools/results_table.py from the clean-clone run of `.ci/run` on commi
 | comparator_delay | at most 20 ns | 2.259 | 3.168 | 1.763 | schematic | met |
 | vm_ripple | at most 5 mV | 19.31 | 26.61 | 25.24 | chaos_core extracted, the rest schematic | missed, pending |
 | rail_start_lock | at most 0 | 0 | 8 | 0 | chaos_core extracted, the rest schematic | missed, pending |
+| rail_sense | at most 3 % | 8.98 | 27.86 | 2.601 | chaos_core extracted, the rest schematic | missed, pending |
 | weight_spread | at most 3 % | 43.04 | 46.39 | 78.78 | chaos_core extracted, the rest schematic | missed, pending |
 | vu | 90 to 110 mV | 101 | 112.6 | 97.81 | chaos_core extracted, the rest schematic | missed, pending |
 | copy_linearity | at most 10 % | 19.09 | 47.71 | 50.81 | integrator schematic beside chaos_core extracted | missed, pending |
@@ -111,7 +112,7 @@ Written by tools/results_table.py from the clean-clone run of `.ci/run` on commi
 | unit_trip_offset_nominal | -4 to 4 mV | 1.321e-11 | 1.454e-11 | -4.108e-12 | integrator schematic beside chaos_core extracted | met |
 <!-- results: end -->
 
-The bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0. The attractor and spectrum of x at tt below come from `make plots` (chaos bench, tt, the 3 to 23 us window, chaos_core extracted).
+The model's lag-1 row is met at fast_hot only because the fitted model locks on one scroll there (ones fraction 0.019), so its bits barely change and their autocorrelation is small. The bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0. The attractor and spectrum of x at tt below come from `make plots` (chaos bench, tt, the 3 to 23 us window, chaos_core extracted).
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)

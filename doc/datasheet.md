@@ -64,7 +64,7 @@ Mismatch rows run 16 fixed-seed samples at tt.
 Every row of the specification and of the project's own budgets is below, at each corner, with its source. "chaos_core extracted" means that the core was simulated from its Magic layout with capacitance extracted, and the other blocks from their schematics. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit f0a12b0 (2026-12-24, `make test`, 1808 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 475c429 (2026-12-24, `make test`, 1686 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -73,18 +73,18 @@ Written by tools/results_table.py from the clean-clone run of `.ci/run` on commi
 | ones_fraction | 0.38 to 0.62 | 0.405 | 0.5 | 0.51 | chaos_core extracted, the rest schematic | met |
 | ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
 | startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
-| lag1_autocorrelation | at most 0.2 | 0.06843 | 0.3897 | 0.0212 | model, fitted from the extracted core | missed, pending |
+| lag1_autocorrelation | at most 0.2 | 0.07151 | 0.08994 | 0.01889 | model, fitted from the extracted core | met |
 | power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 20.33 | 14.81 | 170.3 | model against the extracted core | missed, pending |
-| min_entropy | at least 0.95 | 0.7527 | 0.8835 | 0.03051 | model, fitted from the extracted core | missed (stretch) |
-| lag1_autocorrelation_20mhz | at most 0.2 | 0.1602 | 0.5831 | 0.02186 | model, fitted from the extracted core | missed (stretch) |
+| model_agreement | at most 15 % | 2.988 | 17.32 | 154 | model against the extracted core | missed, pending |
+| min_entropy | at least 0.95 | 0.361 | 0.6566 | 0.02705 | model, fitted from the extracted core | missed (stretch) |
+| lag1_autocorrelation_20mhz | at most 0.2 | 0.08857 | 0.319 | 0.01906 | model, fitted from the extracted core | missed (stretch) |
 | function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
 | function | at least 190 | 198 | 198 | 195 | chaos_core extracted, the rest schematic | met |
 | bias_startup | at most 500 ns | 47.45 | 57.95 | 40.5 | chaos_core extracted, the rest schematic | met |
 | vm_startup | at most 500 ns | 138.7 | 172 | 146.7 | chaos_core extracted, the rest schematic | met |
 | rail_stability | at least 60 deg | 74.54 | 80.44 | 77.14 | chaos_core extracted, the rest schematic | met |
-| logic_bench | at most 0 | 0 |  |  | RTL (Icarus) | met |
-| logic_reset | at most 0 | 0 |  |  | RTL (Icarus) | met |
+| logic_bench | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
+| logic_reset | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow | met |
 | flow_setup_slack | at least 0 ns | 27.43 |  |  | OpenROAD flow | met |
 | flow_hold_slack | at least 0 ns | 0.171 |  |  | OpenROAD flow | met |
@@ -100,6 +100,7 @@ Written by tools/results_table.py from the clean-clone run of `.ci/run` on commi
 | comparator_delay | at most 20 ns | 2.259 | 3.168 | 1.763 | schematic | met |
 | vm_ripple | at most 5 mV | 19.31 | 26.61 | 25.24 | chaos_core extracted, the rest schematic | missed, pending |
 | rail_start_lock | at most 0 | 0 | 8 | 0 | chaos_core extracted, the rest schematic | missed, pending |
+| rail_sense | at most 3 % | 8.98 | 27.86 | 2.601 | chaos_core extracted, the rest schematic | missed, pending |
 | weight_spread | at most 3 % | 43.04 | 46.39 | 78.78 | chaos_core extracted, the rest schematic | missed, pending |
 | vu | 90 to 110 mV | 101 | 112.6 | 97.81 | chaos_core extracted, the rest schematic | missed, pending |
 | copy_linearity | at most 10 % | 19.09 | 47.71 | 50.81 | integrator schematic beside chaos_core extracted | missed, pending |
@@ -161,6 +162,7 @@ Every item that is not met stands in signoff/pending with its best figure and re
 - Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
 - The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle. A triode device in each drain of the ic pair held the output within 2.8 to 3.7 Is and cleared those starts, but it left too little headroom at fast_hot, where the core then locked onto one scroll, so it was not adopted.
 - The rail loop holds its half replica 9.0%, 27.9% and 2.6% away from its target current at tt, slow_cold and fast_hot (rail_sense, against 3%), and it is in dropout at ss, -20 C, 1.71 V with passives low. The comparison is made through a mirror whose output also drives the pass gate.
+- lag1_autocorrelation is met at fast_hot only because the fitted model locks on one scroll there, so that figure says nothing of the bits' independence.
 - model_agreement misses at slow_cold (17.3%) and fast_hot (154%), where the model locks on one scroll, while tt agrees within 3.0%. The model's ones fraction is off balance at every corner (0.22, 0.37 and 0.02 at tt, slow_cold and fast_hot).
 - vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
 - The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet. A slip that halves the rail loop's reference moved the fitted tau by 40% and still left lag1_abs inside its limit.
