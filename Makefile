@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-SUBCELLS := integrator sign_vi
+SUBCELLS := integrator sign_vi middle
 LEAVES := bias_cgm vm_replica chaos_core sa_comp vu_ref
 # Subcells get a netlist of their own as well, for their block benches
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES) $(SUBCELLS)))
