@@ -16,9 +16,9 @@ vx x_base 0 dc 0.8
 vdz z_source z_base dc 0
 vdy y_source y_base dc 0
 vdx x_source x_base dc 0
-rz z_source z 100
-ry y_source y 100
-rx x_source x 100
+rz z_source z 1
+ry y_source y 1
+rx x_source x 1
 
 * The probe reads the net current that the core sends into the replica's vm
 vvm vm vm_link 0
@@ -35,10 +35,31 @@ vvm_hold vm_hold 0 dc 0.7
 .control
 set num_threads=1
 set states = ( z y x )
-set signs = ( 1 -1 1 )
 set a_values = ( )
 set a_names = ( )
 set vm_shares = ( )
+
+* Integrator gain at the origin, in the units of tau: the current that
+* y sends into x and z into y per volt, each state held
+foreach pass 1 2
+  op
+  let vm_now = v(vm)
+  alter vz dc=$&vm_now
+  alter vy dc=$&vm_now
+  alter vx dc=$&vm_now
+end
+dc vdy -2m 2m 2m
+let gain_xy = (i(vdx)[2] - i(vdx)[0])/(v(y)[2] - v(y)[0])
+set gain_xy = "$&gain_xy"
+dc vdz -2m 2m 2m
+let gain_yz = (i(vdy)[2] - i(vdy)[0])/(v(z)[2] - v(z)[0])
+set gain_yz = "$&gain_yz"
+let gain_state = ($gain_xy + $gain_yz)/2
+if gain_state <= 0
+  echo "error: the integrators are not non-inverting (gain $gain_xy and $gain_yz A/V)"
+  let gain_state = 1
+end
+set gain_state = "$&gain_state"
 
 * Vu on each side: with z and y at vm, the x at which vs returns to vm
 foreach side 1 -1
@@ -67,6 +88,8 @@ foreach side 1 -1
   end
 end
 
+* Each weight is the current that a state step sends into z, over the
+* integrators' own gain, so every loss at vs and in z's input is counted.
 * Each state stepped by +-2 mV at 1 and 2 Vu from vm on both sides, the
 * others at the equilibrium (z and y at vm, x at one Vu on the same side).
 * Two passes put the states where the core's own current has moved vm.
@@ -81,7 +104,6 @@ foreach level 1 2
     end
     foreach k 1 2 3
       set state = $states[$k]
-      set sign = $signs[$k]
       foreach pass 1 2
         op
         let vm_now = v(vm)
@@ -100,7 +122,7 @@ foreach level 1 2
 
       dc vd$state -2m 2m 2m
       let step = v($state)[2] - v($state)[0]
-      let a_state = $sign*(v(vs)[2] - v(vs)[0])/step
+      let a_state = -(i(vdz)[2] - i(vdz)[0])/step/$gain_state
       let into_vm = (i(vvm)[0] - i(vvm)[2])/step
       set a_state = "$&a_state"
       set into_vm = "$&into_vm"
@@ -173,6 +195,8 @@ if abs(vu_minus_mv - 100) > abs(vu_plus_mv - 100)
   let vu_mv = vu_minus_mv
 end
 print a_eff weight_spread_pct vm_error_pct
-print vu_mv vu_plus_mv vu_minus_mv
+let gain_xy_us = 1e6*$gain_xy
+let gain_yz_us = 1e6*$gain_yz
+print vu_mv vu_plus_mv vu_minus_mv gain_xy_us gain_yz_us
 .endc
 .end

@@ -79,7 +79,7 @@ foreach side 1 -1
   alter ry 1m
   alter rx 1m
   alter vvs acmag=1
-  ac dec 100 100k 1g
+  ac dec 100 100k 2g
   let i_held = i(vvs)
   set plot_held = $curplot
 
@@ -87,7 +87,7 @@ foreach side 1 -1
   alter vvs acmag=0
   foreach state $states
     alter v$state acmag=1
-    ac dec 100 100k 1g
+    ac dec 100 100k 2g
     let i_$state = i(vvs)
     set plot_$state = $curplot
     alter v$state acmag=0
@@ -98,15 +98,17 @@ foreach side 1 -1
   alter rz 1e12
   alter ry 1e12
   alter rx 1e12
-  ac dec 100 100k 1g
+  ac dec 100 100k 2g
   let i_free = i(vvs)
   let s_z = v(z)
   let s_y = v(y)
   let s_x = v(x)
   alter vvs acmag=0
 
-  * Return ratio at vs, measured and with each return path at its low
-  * frequency gain, where the vs pole and the copy paths add no phase.
+  * Return ratio at vs, measured and with lag-free parts: each return path
+  * at its low frequency gain, and each state an ideal integrator chain of
+  * the same magnitude, its phase rounded to a quarter turn. So the leads
+  * on the state caps count against the poles of the paths and of vs.
   * Each ac run opens a plot of its own.
   let i_held = {$plot_held}.i_held
   let w_z = -{$plot_z}.i_z/i_held
@@ -114,13 +116,20 @@ foreach side 1 -1
   let w_x = -{$plot_x}.i_x/i_held
   let loop = 1 - i_free/i_held
   let loop_sum = w_z*s_z + w_y*s_y + w_x*s_x
-  let loop_ideal = real(w_z[0])*s_z + real(w_y[0])*s_y + real(w_x[0])*s_x
+  let quarter = pi/2
+  let p_z = quarter*floor(cph(s_z)/quarter + 0.5)
+  let p_y = quarter*floor(cph(s_y)/quarter + 0.5)
+  let p_x = quarter*floor(cph(s_x)/quarter + 0.5)
+  let ideal_z = mag(s_z)*(cos(p_z) + j(sin(p_z)))
+  let ideal_y = mag(s_y)*(cos(p_y) + j(sin(p_y)))
+  let ideal_x = mag(s_x)*(cos(p_x) + j(sin(p_x)))
+  let loop_ideal = real(w_z[0])*ideal_z + real(w_y[0])*ideal_y + real(w_x[0])*ideal_x
   let sum_error = abs(loop_sum/loop - 1)
 
-  * Scroll frequency 0.15/tau, tau the geometric mean of the three
-  * integrators from the magnitude of x over vs
+  * Scroll frequency 0.15/tau, tau the geometric mean of the y and x
+  * integrators from the magnitude of x over z
   let hertz = real(frequency)
-  let tau = 1/(2*pi*hertz*abs(s_x)^(1/3))
+  let tau = 1/(2*pi*hertz*abs(s_x/s_z)^(1/2))
   let f_tau = hertz*tau
   let f_scroll = -1
   meas ac f_scroll when f_tau=0.15
@@ -148,6 +157,12 @@ foreach side 1 -1
     let lag_at = 1e3
   end
   let f_scroll_mhz = 1e-6*f_scroll
+
+  * Return ratio above four times the scroll frequency, to 2 GHz: below
+  * unity there, the loop has no second oscillation
+  let above = hertz ge 4*f_scroll
+  let hf_db = vecmax(db(loop) - 400*(1 - above))
+  set hf$tag = "$&hf_db"
   echo "side $side: scroll frequency $&f_scroll_mhz MHz, tau $&tau_at ns"
   set lag_values = ( $lag_values $&lag_at )
   set lag_names = ( $lag_names lag$tag )
@@ -225,7 +240,11 @@ let sign_delay_rise_ns = $delays[2]
 let sign_delay_fall_ns = $delays[3]
 let sign_delay_tau = sign_delay_ns/tau_ns
 let sign_trip_mv = $delays[4]
-print lag_tau tau_ns scroll_mhz
+let loop_hf_db = $hf_plus
+if $hf_minus > loop_hf_db
+  let loop_hf_db = $hf_minus
+end
+print lag_tau tau_ns scroll_mhz loop_hf_db
 print sign_delay_ns sign_delay_tau sign_delay_rise_ns sign_delay_fall_ns sign_trip_mv
 .endc
 .end

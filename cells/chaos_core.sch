@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Jerk core: middle cell on vs, three integrator blocks, state caps with their leads, RS and the sign path} 0 -440 0 0 0.45 0.45 {}
-T {vs middle cell} 120 -320 0 0 0.35 0.35 {}
+T {Jerk core: three integrator blocks, state caps with their leads, RS and the sign path} 0 -440 0 0 0.45 0.45 {}
 T {z block} 430 -320 0 0 0.35 0.35 {}
 T {y block} 930 -320 0 0 0.35 0.35 {}
 T {x block} 1430 -320 0 0 0.35 0.35 {}
 T {sign path} 2030 -320 0 0 0.35 0.35 {}
 T {RS and R_B, interleaved in the layout} 230 640 0 0 0.35 0.35 {}
 T {Every block feeds the next from its middle node, so each integrator is non-inverting and
-z, y and x all reach vs through the same half-unit copy: vs = RS (Is sgn x - gc (z + y + x)).
+z, y and x all reach vs through the same middle cell and full-unit copy:
+vs = RS (gc (z + y + x) - Is sgn x), and the z block integrates -vs.
 The lead resistor of each state cap puts a zero at R C that cancels the middle node's pole
 (and, on z, the pole of RS at vs). The x copy and middle cell read the tap xl, the sign reads
 the top x, which leads the cap by the extra segment's R C.} 0 860 0 0 0.2 0.2 {layer=8}
@@ -30,13 +30,7 @@ C {devices/iopin.sym} 1730 -80 0 0 {name=p11 lab=x}
 N 0 -240 2300 -240 {lab=vdd}
 N 0 -160 1500 -160 {lab=vgm}
 N 0 300 2040 300 {lab=vss}
-C {middle.sym} 200 0 0 0 {name=x_mid_vs}
-N 0 0 120 0 {lab=vs}
-N 200 -160 200 -60 {lab=vgm}
-N 200 60 200 300 {lab=vss}
-N 280 0 400 0 {lab=mvs}
-C {devices/lab_wire.sym} 340 0 0 0 {name=l1 lab=mvs}
-T {-vs/2 into the z block} 130 100 0 0 0.2 0.2 {layer=8}
+N 0 0 400 0 {lab=vs}
 C {integrator.sym} 500 0 0 0 {name=x_int_z}
 N 500 -160 500 -60 {lab=vgm}
 N 500 100 500 300 {lab=vss}
@@ -186,10 +180,10 @@ T {tap: two in parallel, 306 ohm,
 as on y} 1770 200 0 0 0.2 0.2 {layer=8}
 C {sign_vi.sym} 2100 -20 0 1 {name=x_sign}
 N 1940 -20 2000 -20 {lab=pref}
-N 1970 20 2000 20 {lab=vm}
-C {devices/lab_pin.sym} 1970 20 0 0 {name=l26 lab=vm}
-N 1970 40 2000 40 {lab=vs}
-C {devices/lab_pin.sym} 1970 40 0 0 {name=l27 lab=vs}
+N 1970 20 2000 20 {lab=vs}
+C {devices/lab_pin.sym} 1970 20 0 0 {name=l26 lab=vs}
+N 1970 40 2000 40 {lab=vm}
+C {devices/lab_pin.sym} 1970 40 0 0 {name=l27 lab=vm}
 N 2200 -20 2300 -20 {lab=vdd}
 N 2300 -240 2300 -20 {lab=vdd}
 N 2200 0 2230 0 {lab=vss}
@@ -197,8 +191,8 @@ C {devices/lab_pin.sym} 2230 0 0 1 {name=l28 lab=vss}
 N 2200 20 2230 20 {lab=vgm}
 C {devices/lab_pin.sym} 2230 20 0 1 {name=l29 lab=vgm}
 N 2200 40 2340 40 {lab=nref}
-T {sp, +Is sgn x, into vs;
-sn, its twin, into vm} 2040 100 0 0 0.2 0.2 {layer=8}
+T {sn, -Is sgn x, into vs;
+sp, its twin, into vm} 2040 100 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 300 460 3 1 {name=r_s1
 W=1.41
 L=1.45
@@ -218,21 +212,7 @@ W=1.41
 L=1.45
 model=res_high_po
 spiceprefix=X
-mult=1
-}
-C {sky130_fd_pr/res_high_po.sym} 690 460 3 1 {name=r_s4
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {sky130_fd_pr/res_high_po.sym} 820 460 3 1 {name=r_s5
-W=1.41
-L=1.45
-model=res_high_po
-spiceprefix=X
-mult=3
+mult=2
 }
 N 230 460 270 460 {lab=vs}
 C {devices/lab_pin.sym} 230 460 0 0 {name=l30 lab=vs}
@@ -240,23 +220,15 @@ N 330 460 400 460 {lab=rs_1}
 C {devices/lab_wire.sym} 365 460 0 0 {name=l31 lab=rs_1}
 N 460 460 530 460 {lab=rs_2}
 C {devices/lab_wire.sym} 495 460 0 0 {name=l32 lab=rs_2}
-N 590 460 660 460 {lab=rs_3}
-C {devices/lab_wire.sym} 625 460 0 0 {name=l33 lab=rs_3}
-N 720 460 790 460 {lab=rs_4}
-C {devices/lab_wire.sym} 755 460 0 0 {name=l34 lab=rs_4}
-N 850 460 880 460 {lab=vm}
+N 590 460 880 460 {lab=vm}
 N 300 440 300 420 {lab=vss}
 C {devices/lab_pin.sym} 300 420 0 0 {name=l35 lab=vss}
 N 430 440 430 420 {lab=vss}
 C {devices/lab_pin.sym} 430 420 0 0 {name=l36 lab=vss}
 N 560 440 560 420 {lab=vss}
 C {devices/lab_pin.sym} 560 420 0 0 {name=l37 lab=vss}
-N 690 440 690 420 {lab=vss}
-C {devices/lab_pin.sym} 690 420 0 0 {name=l38 lab=vss}
-N 820 440 820 420 {lab=vss}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l39 lab=vss}
-T {RS is 4.33 segments (four, and three in parallel), so a = gc RS = 0.78
-with gc held at 2 over ten segments by the rail's servo} 230 680 0 0 0.2 0.2 {layer=8}
+T {RS is 2.5 segments (two, and two in parallel), and the z block's
+integrating unit reads vs straight, so a = 2 gc RS} 230 680 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 1050 460 3 1 {name=r_b1
 W=1.41
 L=1.45

@@ -7,13 +7,14 @@ E {}
 T {Integrator block: integrating unit into the state, middle cell, state copy into vs, twin into vm} 0 -520 0 0 0.4 0.4 {}
 T {integrating unit} 100 -380 0 0 0.35 0.35 {}
 T {middle cell} 780 -380 0 0 0.35 0.35 {}
-T {copy into vs} 1140 -380 0 0 0.35 0.35 {}
-T {twin into vm} 1440 -380 0 0 0.35 0.35 {}
+T {twin into vm} 1140 -380 0 0 0.35 0.35 {}
+T {copy into vs} 1440 -380 0 0 0.35 0.35 {}
 T {leak cancel} 1740 -380 0 0 0.35 0.35 {}
 T {in is the previous stage's middle node, which swings -1/2 of that state, so the
 two full units give gm = 2 gc from state to state and the block is non-inverting.
-The copy reads the state straight and puts -gc st into vs. The twin reads the middle
-node and puts +gc st into vm, so the net signal current into vm is zero.} 0 420 0 0 0.2 0.2 {layer=8}
+The copy reads the middle node and puts +gc st into vs, through the same middle cell
+as the next block's input. The twin reads the state and puts -gc st into vm, so the
+net signal current into vm is close to zero.} 0 420 0 0 0.2 0.2 {layer=8}
 C {devices/iopin.sym} 0 -260 0 1 {name=p1 lab=vgm}
 C {devices/iopin.sym} 0 260 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 60 0 0 0 {name=p3 lab=in}
@@ -123,7 +124,7 @@ C {devices/lab_pin.sym} 740 0 0 0 {name=l6 lab=rd}
 N 930 0 960 0 {lab=mid}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l7 lab=mid}
 T {-st/2, the next block's input} 780 100 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 150 0 0 {name=mn_copy
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 150 0 0 {name=mn_twin
 L=0.5
 W=2
 nf=1
@@ -137,7 +138,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=mp_copy
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=mp_twin
 L=0.5
 W=7
 nf=1
@@ -153,8 +154,8 @@ spiceprefix=X
 }
 N 1220 -260 1220 -180 {lab=vgm}
 N 1220 180 1220 260 {lab=vss}
-N 1220 -120 1220 0 {lab=vs}
-N 1220 0 1220 120 {lab=vs}
+N 1220 -120 1220 0 {lab=vm}
+N 1220 0 1220 120 {lab=vm}
 N 1160 -150 1180 -150 {lab=rd}
 N 1160 -150 1160 0 {lab=rd}
 N 1160 0 1160 150 {lab=rd}
@@ -165,11 +166,11 @@ N 1220 -150 1250 -150 {lab=vgm}
 C {devices/lab_pin.sym} 1250 -150 0 1 {name=l9 lab=vgm}
 N 1220 150 1250 150 {lab=vss}
 C {devices/lab_pin.sym} 1250 150 0 1 {name=l10 lab=vss}
-N 1220 0 1280 0 {lab=vs}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l11 lab=vs}
-T {half unit: -gc st,
-the weight a = gc RS} 1240 185 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 150 0 0 {name=mn_twin
+N 1220 0 1280 0 {lab=vm}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l11 lab=vm}
+T {half unit: -gc st
+into vm} 1240 185 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 150 0 0 {name=mn_copy
 L=0.5
 W=4
 nf=2
@@ -183,7 +184,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -150 0 0 {name=mp_twin
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -150 0 0 {name=mp_copy
 L=0.5
 W=14
 nf=2
@@ -199,8 +200,8 @@ spiceprefix=X
 }
 N 1520 -260 1520 -180 {lab=vgm}
 N 1520 180 1520 260 {lab=vss}
-N 1520 -120 1520 0 {lab=vm}
-N 1520 0 1520 120 {lab=vm}
+N 1520 -120 1520 0 {lab=vs}
+N 1520 0 1520 120 {lab=vs}
 N 1460 -150 1480 -150 {lab=mid}
 N 1460 -150 1460 0 {lab=mid}
 N 1460 0 1460 150 {lab=mid}
@@ -211,10 +212,10 @@ N 1520 -150 1550 -150 {lab=vgm}
 C {devices/lab_pin.sym} 1550 -150 0 1 {name=l13 lab=vgm}
 N 1520 150 1550 150 {lab=vss}
 C {devices/lab_pin.sym} 1550 150 0 1 {name=l14 lab=vss}
-N 1520 0 1580 0 {lab=vm}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l15 lab=vm}
+N 1520 0 1580 0 {lab=vs}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l15 lab=vs}
 T {full unit from -st/2:
-+gc st into vm} 1540 185 0 0 0.2 0.2 {layer=8}
++gc st into vs} 1540 185 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 150 0 0 {name=mn_cancel
 L=0.5
 W=0.52
