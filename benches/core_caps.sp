@@ -4,15 +4,18 @@ chaos_core state-node capacitance, gates and wiring included, from an AC current
 vvdd vdd 0 {vdd}
 vgm vgm 0 1.31
 
-* Replica unit for vm, and one tail and one sink unit at their reference current
-xrn vm vm 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrp vm vm vgm vgm sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Replica for vm as a full unit, and one tail and one sink unit at their reference current
+xrn vm vm 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrp vm vm vgm vgm sky130_fd_pr__pfet_01v8_lvt W=14 L=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ipref pref 0 10.9u
 xnref nref nref 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.97 L=1 nf=1 ad=0.57 as=0.57 pd=4.52 ps=4.52
 inref vdd nref 10.9u
 
-xcore vdd 0 vgm nref pref rb vm vs z y x chaos_core
+* The core's vm on a copy of the replica's. Its twins put the middle nodes'
+* current into vm, so with the states held at vm the shared node latches high.
+ecore_vm core_vm 0 vm 0 1
+xcore vdd 0 vgm nref pref rb core_vm vs z y x chaos_core
 rrb rb 0 1
 
 * vs, z and y at vm, x one Vu above it, so that the sign inverter is not at
@@ -37,7 +40,7 @@ ix 0 x dc 0 ac 0
 set num_threads=1
 op
 let vm_v = v(vm)
-if vm_v < 0.4 | vm_v > 1.1
+if vm_v < 0.45 | vm_v > 0.9
   echo "error: replica vm at $&vm_v V"
   quit 1
 end

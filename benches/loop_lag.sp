@@ -105,8 +105,10 @@ foreach side 1 -1
   let s_x = v(x)
   alter vvs acmag=0
 
-  * Return ratio at vs, measured and with each return path at its low
-  * frequency gain, where the vs pole and the copy paths add no phase.
+  * Return ratio at vs, measured, and its lag-free reference: the core's
+  * z' = -a u with u = z + y + x - sgn x, in which each weight is negative and
+  * each integrator adds -90 degrees. Every path keeps its measured gain, so
+  * the reference does not depend on which node of a state's lead is held.
   * Each ac run opens a plot of its own.
   let i_held = {$plot_held}.i_held
   let w_z = -{$plot_z}.i_z/i_held
@@ -114,8 +116,15 @@ foreach side 1 -1
   let w_x = -{$plot_x}.i_x/i_held
   let loop = 1 - i_free/i_held
   let loop_sum = w_z*s_z + w_y*s_y + w_x*s_x
-  let loop_ideal = real(w_z[0])*s_z + real(w_y[0])*s_y + real(w_x[0])*s_x
+  let ideal_z = j(mag(w_z*s_z))
+  let ideal_y = mag(w_y*s_y)
+  let ideal_x = -j(mag(w_x*s_x))
+  let loop_ideal = ideal_z + ideal_y + ideal_x
   let sum_error = abs(loop_sum/loop - 1)
+  if real(w_z[0]) >= 0 | real(w_y[0]) >= 0 | real(w_x[0]) >= 0
+    echo "error: a state raises vs, against the core's polarity"
+    set checks = ( $checks 1 )
+  end
 
   * Scroll frequency 0.15/tau, tau the geometric mean of the three
   * integrators from the magnitude of x over vs
@@ -125,10 +134,10 @@ foreach side 1 -1
   let f_scroll = -1
   meas ac f_scroll when f_tau=0.15
   let omega_tau = 2*pi*0.15
-  let loop_lag = (cph(loop_ideal) - cph(loop))/omega_tau
-  let lag_z = -(cph(w_z) - cph(w_z)[0])/omega_tau
-  let lag_y = -(cph(w_y) - cph(w_y)[0])/omega_tau
-  let lag_x = -(cph(w_x) - cph(w_x)[0])/omega_tau
+  let loop_lag = -ph(loop/loop_ideal)/omega_tau
+  let lag_z = -ph(w_z*s_z/ideal_z)/omega_tau
+  let lag_y = -ph(w_y*s_y/ideal_y)/omega_tau
+  let lag_x = -ph(w_x*s_x/ideal_x)/omega_tau
   let tau_ns = 1e9*tau
   let lag_at = -1
   let tau_at = -1

@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set states = ( z y x )
-set signs = ( 1 -1 1 )
+set signs = ( -1 -1 -1 )
 
 foreach side 1 -1
   if $side > 0
@@ -74,8 +74,8 @@ foreach side 1 -1
   let vs_error = 1e3*(v(vs) - v(vm))
   set vs_error = "$&vs_error"
 
-  * Weights and unit gm from 2 mV steps of each held state. The z unit's
-  * input is vs, so its gm is read through the step of x.
+  * Weights and unit gm from 2 mV steps of each held state. The z block's
+  * input is the middle node of vs, so its gm is read through the step of x.
   set a_list = ( )
   foreach k 1 2 3
     set state = $states[$k]

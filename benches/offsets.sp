@@ -1,7 +1,7 @@
-chaos_core offsets against vm: summing node with the sign current off, unit trips
+chaos_core offsets against vm: summing node with the sign current off, block trips
 .option reltol=1e-6
 
-* The unit's own schematic netlist, since the core is simulated flat from its layout
+* The block's own schematic netlist, since the core is simulated flat from its layout
 .include ../build/xschem/integrator.spice
 
 vvdd vdd 0 {vdd}
@@ -28,24 +28,20 @@ rcore_link core_vm vm 1e12
 * Each probe reads the current that the unit delivers into a node held at vm
 ehold hold 0 vm 0 1
 
-* Integrating unit: st held at vm, in servoed to zero current
+* Integrating block with rd on its st, as on z and y: st held at vm, in
+* servoed to zero the current into it. Its middle cell reads vm.
 bic_in ic_in 0 v=v(vm)+1e8*i(vic_probe)
-xic 0 vgm ic_in ic_st ic_stb ic_pos ic_neg integrator
+xic vgm 0 ic_in hold ic_st ic_mid ic_vs ic_vm integrator
 vic_probe ic_st hold 0
-vic_pos ic_pos hold 0
-vic_neg ic_neg hold 0
+vic_vs ic_vs hold 0
+vic_vm ic_vm hold 0
 
-* Copy unit straight from st (the y copy): st servoed to zero its current
-bcopy_st copy_st 0 v=v(vm)+1e8*i(vcopy_probe)
-xcopy 0 vgm hold copy_st copy_stb copy_pos copy_neg integrator
-vcopy_probe copy_neg hold 0
-vcopy_pos copy_pos hold 0
-
-* Copy path through stb (the z and x copies), servoed the other way
-bstb_st stb_st 0 v=v(vm)-1e8*i(vstb_probe)
-xstb 0 vgm hold stb_st stb_stb stb_pos stb_neg integrator
-vstb_probe stb_pos hold 0
-vstb_neg stb_neg hold 0
+* Copy into vs: rd servoed to zero its current
+bcopy_rd copy_rd 0 v=v(vm)+1e8*i(vcopy_probe)
+xcopy vgm 0 hold copy_rd copy_st copy_mid copy_vs copy_vm integrator
+vcopy_probe copy_vs hold 0
+vcopy_st copy_st hold 0
+vcopy_vm copy_vm hold 0
 
 .control
 set num_threads=1
@@ -67,7 +63,7 @@ op
 
 * A servo holds 0.1 nA per 10 mV of trip. More than 1 nA means that it has
 * not closed, or that a trip lies 100 mV or more from vm.
-let residual_na = 1e9*(abs(i(vic_probe)) + abs(i(vcopy_probe)) + abs(i(vstb_probe)))
+let residual_na = 1e9*(abs(i(vic_probe)) + abs(i(vcopy_probe)))
 if residual_na > 1
   echo "error: the trip servos left $&residual_na nA in their probes"
   quit 1
@@ -75,11 +71,11 @@ end
 
 let vs_offset_mv = 1e3*(v(vs) - v(vm))
 let ic_trip_mv = 1e3*(v(ic_in) - v(vm))
-let copy_trip_mv = 1e3*(v(copy_st) - v(vm))
-let stb_trip_mv = 1e3*(v(stb_st) - v(vm))
+let copy_trip_mv = 1e3*(v(copy_rd) - v(vm))
+let mid_offset_mv = 1e3*(v(ic_mid) - v(vm))
 let vm_v = v(vm)
 let vm_load_ua = $vm_load
 let vm_shift_mv = $vm_shift
-print vs_offset_mv ic_trip_mv copy_trip_mv stb_trip_mv vm_load_ua vm_shift_mv vm_v
+print vs_offset_mv ic_trip_mv mid_offset_mv copy_trip_mv vm_load_ua vm_shift_mv vm_v
 .endc
 .end

@@ -154,7 +154,7 @@ def parameters_from(runs, seeds):
         "width": max(sign["width_mv"], 0.1) / vu_mv,
         "lag": lag["lag_tau"],
         "sign_lag": lag["sign_delay_tau"],
-        "leak": 1.0 / integ["dc_gain"],
+        "leak": integ["leak"],
         "trip": sign["trip_mv"] / vu_mv,
         "offset": q / a,
         # The seeds are one-sided densities, so a step's kick has half their power.

@@ -599,3 +599,43 @@ A limit that holds needs a sharper knee than a triode device gives, at no more t
 Attempt 2 held the replica at its real target, so the units' current rose and gc RS at tt went above its band. Attempt 3 kept its amplifier and Miller capacitor and narrowed the two reference units from W = 2 um to 1.7 um, so that gc RS returns to the middle of its band (the rail_sense bench's target copy was narrowed with them). With `signoff sim signoff/driftchaos.toml integrator rail_sense --corner tt,slow_cold,fast_hot -j 3 --samples 0` (chaos_core extracted, the rest schematic) the sense error was 0.59, 0.52 and 0.58%, gc RS 0.575, 0.565 and 0.566, which meets gm_rs_spread at all three corners, and integrator_linearity was met at all three (5.3, 12.9 and 8.4%). The integrator bench's tau rose to 6.06 ns at slow_cold, where its unity frequency now sees a rail that the slower loop leaves softer in the chaos band (an apparent state capacitance of 3.5 pF against 2.2 pF at tt).
 
 The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot -j 3 --samples 0`) read a line of 5.3, 4.6 and 57.0% and a ones fraction of 0.355, 0.495 and 0.07. The core locked on one scroll at fast_hot and the tt ones fraction left its band, so the change was not adopted. As with the gm servo, a loop that holds the units' current closely is only worth adopting once the core's a and leak are at their budgets, because at a near 0.45 the orbit moves between chaos and a near-periodic cycle with a few percent of gc.
+
+## Block benches for the rebuilt core
+
+The rebuilt integrator block (ports vgm, vss, in, rd, st, mid, vs, vm) is non-inverting, and the next block reads its middle node, so the block benches were redrawn around it. Every figure below is from the schematic, run with `signoff sim signoff/driftchaos.toml BENCH --corner tt,slow_cold,fast_hot -j 1 --samples 0` unless a row says otherwise.
+
+The integrator bench drives a previous state u through a middle cell into in, as the vs middle cell and every block's middle node do in the core. gm, tau and the leak are then read from state to state, which is what the equation's tau = C/(2 gc) means. Driving in directly gives the two full units' 4 gc and half the tau (gm_in_us is printed beside it). rd is tied to st, st sits on a 21 x 21 um MIM, a second block loads mid with its two full units, and the block's vs and vm are held at vm by probes. The leak is go/gm, where go is the net conductance at st read from a 1 mV step of st with the input held, so the cancel unit's negative conductance is counted with its sign. The deck checks it against the gain at 100 Hz. gc RS reads RS from a copy of the core's r_s1 to r_s5 (4.33 segments) hung on the bench, so that copy has to follow the core's resistors. The current limit drives in itself from vss to vgm. Note that the old deck wrote this sweep as `dc vdrive $&low $&high 5m`, which here failed with "&low: no such variable", so the old current-limit figures probably came from the +-240 mV sweep.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gm_us (state to state) | 593 | 404 | 692 |
+| tau_ns | 1.60 | 2.65 | 1.24 |
+| c_st_pf | 0.95 | 1.07 | 0.86 |
+| leak | -0.0027 | -0.0086 | +0.0186 |
+| lin_pct | 4.0 | 19.0 | 12.7 |
+| gc_us | 310 | 212 | 367 |
+| rs_ohm | 2651 | 2943 | 2348 |
+| gc_rs | 0.822 | 0.625 | 0.861 |
+| is_ua | 32.6 | 29.2 | 36.8 |
+| ic_limit_ratio | 32.8 | 36.6 | 27.1 |
+| twin_ratio | 0.96 | 0.96 | 0.95 |
+
+gc still follows the rail loop's current (212 to 367 uS), so tau and gc RS spread until the gm servo sets the rail. At fast_hot the units' output conductance exceeds the cancel unit's by 0.019 of gm. Through a middle cell the block's input cannot reach the rails, and its largest output is 382, 399 and 328 uA (ic_max_mid_ua), still 9 to 14 Is.
+
+copy_lin sweeps rd of one block by +-250 mV with its vs held at vm, and reads the copy's incremental gc and that of the path into the next block (rd, the middle cell, the next block's two full units into a node held at vm). copy_saturation takes the copy's current at 5 Vu either side over gc times 5 Vu, with Vu = Is/gc from a sign circuit in the same deck (104.8, 135.3 and 99.9 mV).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| copy_lin_pct | 14.0 | 60.2 | 13.4 |
+| path_lin_pct | 6.6 | 51.4 | 29.6 |
+| copy_sat (weaker side) | 1.16 | 1.57 | 0.94 |
+
+The half-unit copy's gc rises away from vm at tt and slow_cold, so its current at 5 Vu is above the linear one on both sides, and copy_saturation is met while copy_linearity is not.
+
+The offsets bench servoes the input of a block whose rd sits on its held st, and the rd of a second block until its copy delivers nothing into vs. The stb path is gone. Without mismatch every trip sits above vm: the block's input by 5.30, 5.19 and 4.94 mV, the copy by 4.55, 4.42 and 4.32 mV, and the middle node by 6.54, 6.05 and 6.51 mV. So vs sits 9.96, 8.04 and 7.97 mV above vm, and both nominal offset rows miss. The replica's unit in vm_replica is still one finger of W 4/14 um, while every unit of the core is built from the half unit's fingers, which is the trip difference that the section on two-finger units above removed. Over 16 samples at tt (`signoff sim signoff/driftchaos.toml offsets --samples 16 --corner tt -j 1`) the summing node reads a mean of 10.9 mV and a sigma of 9.47 mV, the block's trip 5.27 and 3.59 mV, and the copy's trip 6.88 and 5.05 mV.
+
+loop_lag compared the return ratio with a loop whose return paths kept their 100 kHz gain while the integrators stayed as measured. In the rebuilt core the lead resistors put a zero into the integrators' response that cancels the vs pole and the middle poles, so that reference would count the poles and hide the zeros. The reference is now the equation itself: each path z, y and x keeps its measured gain but takes the ideal phase (+90, 0 and -90 degrees with a negative weight), and the deck fails if a weight at 100 kHz is not negative. A first form kept each return path at its 100 kHz gain, as before, and read -0.049 and -0.139 tau at tt, a lead, while every path lagged by 0.09 to 0.16 tau. The z and x terms nearly cancel at the scroll frequency, so the few percent of gain that the vs pole and x's lead take off a path there turned the loop's phase, and the x path's share of gain depended on whether the bench held x's tap or its top. With the measured gain of each path kept, the loop's figure follows the y path, as on the old core (`signoff sim signoff/driftchaos.toml loop_lag --corner tt`). It reads 0.107, 0.034 and 0.231 tau, and the paths lag 0.09 to 0.16 tau at tt and up to 0.23 tau on the upper equilibrium at fast_hot.
+
+core_caps joined the core's vm to the replica's. With the states held at vm the twins return the middle nodes' current into vm and the shared node latched at 1.05 V, so the first run read a spread of 1.3% with every unit near cut-off. The core's vm now sits on a copy of the replica's, and the deck fails outside 0.45 to 0.9 V. Its replica is now a full unit (two fingers), and the spread reads 4.05%, 3.22% and 6.16% at tt, slow_cold and fast_hot (`signoff sim signoff/chaos_core.toml core_caps --corner tt,slow_cold,fast_hot --schematic -j 2`), with x, which also carries the sign inverter's gate, 3 to 6% above z and y.
+
+The noise bench's weights now all read vs falling with each state (0.77, 0.77 and 0.79 at tt on the upper equilibrium). rail_starts runs on the new core, but all eight starts at tt settle within 0.6 us at x = vm - 99 mV and stay there.
