@@ -125,6 +125,10 @@ foreach side 1 -1
   let ideal_x = mag(s_x)*(cos(p_x) + j(sin(p_x)))
   let loop_ideal = real(w_z[0])*ideal_z + real(w_y[0])*ideal_y + real(w_x[0])*ideal_x
   let sum_error = abs(loop_sum/loop - 1)
+  if real(w_z[0])*real(w_y[0]) <= 0 | real(w_z[0])*real(w_x[0]) <= 0
+    echo "error: the three states do not reach vs with one sign"
+    set checks = ( $checks 1 )
+  end
 
   * Scroll frequency 0.15/tau, tau the geometric mean of the y and x
   * integrators from the magnitude of x over z
@@ -134,10 +138,10 @@ foreach side 1 -1
   let f_scroll = -1
   meas ac f_scroll when f_tau=0.15
   let omega_tau = 2*pi*0.15
-  let loop_lag = (cph(loop_ideal) - cph(loop))/omega_tau
-  let lag_z = -(cph(w_z) - cph(w_z)[0])/omega_tau
-  let lag_y = -(cph(w_y) - cph(w_y)[0])/omega_tau
-  let lag_x = -(cph(w_x) - cph(w_x)[0])/omega_tau
+  let loop_lag = -ph(loop/loop_ideal)/omega_tau
+  let lag_z = -ph(w_z*s_z/ideal_z)/omega_tau
+  let lag_y = -ph(w_y*s_y/ideal_y)/omega_tau
+  let lag_x = -ph(w_x*s_x/ideal_x)/omega_tau
   let tau_ns = 1e9*tau
   let lag_at = -1
   let tau_at = -1
