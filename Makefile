@@ -102,7 +102,7 @@ plots: chaos-typical
 
 # Block benches at the corner crossings, outside CI, two simulations at a time
 CROSSINGS_CONFIG := crossings/driftchaos_crossings.toml
-CROSSINGS_BENCHES := bias_gm bias_start vm_start rail_loop rail_sense integrator core_a sign_vi copy_lin loop_lag offsets sa_comp vu_ref vu_ref_start
+CROSSINGS_BENCHES := bias_gm bias_start vm_start rail_loop rail_sense gm_servo integrator core_a sign_vi copy_lin loop_lag offsets sa_comp vu_ref vu_ref_start
 CROSSINGS_CORNERS := slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high
 CROSSINGS_OUT := $(BUILD)/signoff/driftchaos_crossings
 CROSSINGS_SIM := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 --out $(CROSSINGS_OUT)

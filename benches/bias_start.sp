@@ -39,7 +39,8 @@ xmp2 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 
 vdp3 dp3 0 0.3
 xmp3 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xmp4 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-cgp pbias vdd 0.5p
+* the gm servo's feeds and amplifier tail, 140 um2 of PMOS gate
+cgp pbias vdd 1.2p
 
 .tran 0.5n 4u 0 1n uic
 

@@ -346,6 +346,52 @@ The servo's accuracy against mismatch is not yet simulated. Its drive is one R1 
 
 Extracted, on the tree with the new sign cell and the drawn core, the servo was not adopted either (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot --samples 0`, chaos_core extracted, the servo of attempt 6 in vm_replica): the line was 67.0%, 3.2% and 2.2% and the ones fraction 0.55, 0.57 and 0.095 at tt, slow_cold and fast_hot, against 5.5%, 5.6% and 10.4% with ones 0.405, 0.50 and 0.51 for the current-setting loop. With a near 0.45 the orbit moves between chaos and a near-periodic cycle with changes of a few percent in gc, so the current-setting loop stays until the core's a and leak are at their budgets. The servo's cell, its gm_servo bench and the closed-loop rail_loop deck are kept in the project's history (the merge commit "Merge the gm servo of the rail loop, to keep it in the history"), and the commit after it restores the current-setting loop.
 
+## gm servo, attempt 7: a differential sense about the servo replica
+
+The rail is again set by a gm servo, now with a sense that is driven on both sides of the trip. A half-unit servo replica sits at its own trip vr. A string of R1 above vr and R1 below it (15 RS segments each) carries one feed unit's current from mp_feed at the top to mn_feed at the bottom, so vp and vn sit one R1 drop above and below vr. A pair of half units of the copies' size (mn_a1, mn_a2 with their PMOS) takes vp and sinks gc times the drop from the node sa, and a second pair takes vn and sources the same into sb. Six feed units supply sa and six sink units drain sb. Two resistors of about 38 kOhm return sa and sb to vr, so sb - sa reads the error of the sum of the two halves while their common part goes to the replica. The error amplifier of attempt 6 compares sb with sa and drives the pass gate, with the same 18 x 18 um Miller capacitor. In balance 2 gc R1 (I_p + I_n) = 6 (I_p + I_n), so gc R1 = 3, whatever the feed currents, and each reference type is ratioed only to its own feed. The full-unit vm replica is now two fingers (N W 4 nf 2, P W 14 nf 2), the form of the core's units.
+
+Why both sides. A one-sided drive sets the chord of the unit over the drive, and the chord moves against the incremental gc in a different way at each corner. A lone half unit on the rail voltages of attempt 6 gave the chord over the incremental gc below (scratch deck, one half unit at each corner's vgm, output held at its own trip):
+
+| Corner | one side, 60 mV | one side, 100 mV | one side, 200 mV | both sides, 100 mV | both sides, 200 mV |
+|---|---|---|---|---|---|
+| tt | 0.987 | 0.977 | 0.972 | 0.994 | 0.997 |
+| slow_cold | 0.992 | 0.993 | 1.046 | 1.007 | 1.056 |
+| fast_hot | 0.989 | 0.978 | 0.943 | 0.992 | 0.972 |
+| slow_cold_rc_low | 1.000 | 0.999 | 1.013 | 0.995 | 1.002 |
+| fast_hot_rc_high | 0.970 | 0.948 | 0.907 | 0.990 | 0.979 |
+| typical_rc_low | 0.995 | 0.988 | 0.978 | 0.993 | 0.986 |
+| typical_rc_high | 0.980 | 0.969 | 0.973 | 0.997 | 1.013 |
+
+A one-sided 200 mV drive spreads by 14% over the corners, so the design review's 200 mV cannot be had on one side. The symmetric drive cancels the even-order term, but at 200 mV a side the odd term alone spreads the chord by 8%. We drive about 100 mV a side, 200 mV from vp to vn, where the symmetric chord stays within 1.7%.
+
+With `signoff sim signoff/driftchaos.toml gm_servo rail_loop rail_sense vm_start bias_start --corner tt,slow_cold,fast_hot --samples 0 -j 2` and `signoff sim crossings/driftchaos_crossings.toml gm_servo rail_loop rail_sense vm_start bias_start --corner slow_cold_rc_low,fast_hot_rc_high,typical_rc_low,typical_rc_high -j 2` (schematic) every row on these benches is met:
+
+| Corner | gc_r1 | gc (uS) | R1 (kOhm) | drive (mV) | vgm (V) | phase margin (deg) | unity (MHz) | sense error (%) | vm settle (ns) | bias settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.017 | 328.8 | 9.18 | 91.7 | 1.318 | 104.8 | 22.3 | 0.14 | 233 | 142 |
+| slow_cold | 2.999 | 294.5 | 10.19 | 72.8 | 1.450 | 103.8 | 14.2 | 0.20 | 375 | 188 |
+| fast_hot | 3.018 | 371.4 | 8.13 | 119.5 | 1.224 | 108.2 | 23.8 | 0.17 | 174 | 108 |
+| slow_cold_rc_low | 2.998 | 387.6 | 7.73 | 80.8 | 1.533 | 97.9 | 6.1 | 0.44 | 388 | 149 |
+| fast_hot_rc_high | 3.017 | 281.8 | 10.71 | 100.7 | 1.092 | 111.8 | 18.5 | 0.12 | 396 | 140 |
+| typical_rc_low | 3.016 | 381.9 | 7.90 | 98.0 | 1.379 | 103.9 | 20.4 | 0.21 | 209 | 125 |
+| typical_rc_high | 3.017 | 290.0 | 10.40 | 87.4 | 1.274 | 105.2 | 21.9 | 0.09 | 265 | 157 |
+
+gc is the mean incremental gc of eight half units on the rail with input and output at vm, and the drive is the mean of the drops above and below vr. gc R1 holds within 0.7% over the seven corners, against 2.7% for attempt 6. The rail_sense bench now compares the servo's own sense, the sum of the two pairs' currents against the sum of the twelve references, and the loop holds it within 0.44%. Each half alone is off by up to 1.2% at fast_hot (the even-order term and the p to n ratio of the feeds), which the sum cancels.
+
+Supply. At tt the servo draws 191 uA (gm_servo's `servo_ua`: feeds, references, sense pairs, servo replica and amplifier), the vm replica 36 uA, and the core 681 uA from the rail, so the rail carries 821 uA. The current-setting loop drew 46 uA besides the vm replica (scratch deck, the same sums on the main branch's cell), so the servo adds about 145 uA, or 0.26 mW at 1.8 V. Most of it is the sense current, about 2 gc V a side (60 uA each at tt). The servo's gates add about 140 um2 of PMOS to pbias and 45 um2 of NMOS to nbias, and the bias_start deck's load on pbias was raised from 0.5 pF to 1.2 pF to match.
+
+The planted fault (c_comp drawn 2 x 2 um) still applies and leaves a phase margin of 4.5, 13.7 and 19.5 degrees at tt, slow_cold and fast_hot (`signoff sim signoff/driftchaos.toml rail_loop --corner tt,slow_cold,fast_hot --samples 0 -j 2` on a patched copy of the tree, schematic).
+
+Mismatch. With `signoff sim signoff/driftchaos.toml gm_servo rail_sense --corner tt --samples 16 -j 2` (schematic) gc R1 reads 2.843 to 3.204 about a mean of 3.024 with a sigma of 0.104, so 3 sigma is 10.3% against the 3% of gm_servo_mismatch. The eight bench units average their own spread (0.58% sigma for a group of eight, from a second group in a scratch deck). A least-squares fit of the samples on the measured reference ratios (sinks over six times mn_feed and feeds over six times mp_feed, scratch deck, the same seeds) explains 2.0% sigma and leaves 2.8%, which is the two sense pairs' trips against each other over the 2 x 92 mV drive and their own gm mismatch. A trip sigma near 2 mV a side, as the design review asks, would still give about 1.4% sigma from the trips alone. Raising the drive instead moves the corner spread: R1 of 18 segments (110 mV a side at tt) read 7.7% at 3 sigma but spread gc R1 by 2.2% over the corners (scratch deck).
+
+## gm servo, attempt 8: reference units at four times the area
+
+The feeds and references went from L 2 um to L 4 um at the same W/L (NMOS 6.4 um, PMOS 19.4 um), the same currents at four times the gate area. Scratch runs (the signoff run.sp of gm_servo with the cell's netlist edited, seeds 1 to 16 as signoff draws them) read 8.8% at 3 sigma against 10.3%. It would hang about 560 um2 of PMOS gate on pbias (some 4.6 pF) against 140 um2 now, for a small gain, so it was not kept.
+
+## gm servo, attempt 9: four half units a side
+
+Doubling each sense pair to four half units, with twelve references a side to keep gc R1 = 3 (scratch, as above), read 6.5% at 3 sigma, and 5.5% together with the references of attempt 8. It adds about 120 uA to the servo (0.22 mW). With attempt 7's 0.26 mW on top of the 1.6 to 1.75 mW that the review of the one-step plan estimates by hand for the new core, that would pass the 2 mW limit, and it still misses 3%. It was not kept. The row needs about ten times the sense area and current of attempt 7 to close by sizing alone, so the remaining route is a trim of the servo's ratio or a sense that does not compare two devices' trips in DC. gm_servo_mismatch stands in the pending list.
+
 ## Unit trips at vm with two-finger units
 
 The offsets bench showed every half unit tripping about 4.5 mV above the replica, because the kit's threshold depends on the finger width (offsets, `copy_trip_mv` 4.4 to 4.6 mV). Drawing the replica, the integrating units and the sign inverter's first stage as two fingers of the half unit's width took the copies' trips to 0.0 and -0.3 mV and the summing-node offset from -1.9 to +0.3 mV at tt, and kept the sign trip at -0.25 to -0.36 mV (offsets, sign_vi, schematic). The chaos bench on the extracted core then read a line of 66.5%, 5.6% and 2.0% and a ones fraction of 0.51, 0.555 and 0.12 at tt, slow_cold and fast_hot, so the change was not adopted for the same reason as the servo. It is the first step of the offset work once a is at its budget.
