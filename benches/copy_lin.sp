@@ -59,11 +59,11 @@ if i(visn)[0] <= 0 | i(visn)[1] >= 0
 end
 set is = "$&is"
 
-* Small-signal gains at vm. Both fall as the state rises: the copy's current
+* Small-signal gains at vm. Both rise with the state: the copy's current
 * into vs, and the next block's current through mid.
 dc vdrive -1m 1m 1m
 let step = v(rd)[2] - v(rd)[0]
-let gc = -(i(vivs)[2] - i(vivs)[0])/step
+let gc = (i(vivs)[2] - i(vivs)[0])/step
 let gp = (i(vinext)[2] - i(vinext)[0])/step
 set gc = "$&gc"
 set gp = "$&gp"
@@ -76,7 +76,7 @@ end
 
 * Incremental gains over +-250 mV against them
 dc vdrive -250m 250m 1m
-let copy_error = abs(-deriv(i(vivs))/$gc - 1)
+let copy_error = abs(deriv(i(vivs))/$gc - 1)
 let path_error = abs(deriv(i(vinext))/$gp - 1)
 let drive = v(drive)
 let above = drive gt 0
@@ -102,8 +102,8 @@ set span = "$&span"
 dc vdrive -$span $span $span
 let current = i(vivs)
 let linear = $gc*$span
-let sat_above = -(current[2] - current[1])/linear
-let sat_below = (current[0] - current[1])/linear
+let sat_above = (current[2] - current[1])/linear
+let sat_below = (current[1] - current[0])/linear
 let copy_sat = sat_above
 if sat_below < copy_sat
   let copy_sat = sat_below

@@ -120,7 +120,7 @@ dc vstep -1m 1m 1m
 let ic = i(vist)
 let step = v(st)[2] - v(st)[0]
 let go = -(ic[2] - ic[0])/step
-let gc = -(i(vivs)[2] - i(vivs)[0])/step
+let gc = (i(vivs)[2] - i(vivs)[0])/step
 let twin = (i(vivm)[2] - i(vivm)[0])/step
 set go = "$&go"
 set gc = "$&gc"

@@ -31,7 +31,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set states = ( z y x )
-set signs = ( -1 -1 -1 )
 
 foreach side 1 -1
   if $side > 0
@@ -74,15 +73,15 @@ foreach side 1 -1
   let vs_error = 1e3*(v(vs) - v(vm))
   set vs_error = "$&vs_error"
 
-  * Weights and unit gm from 2 mV steps of each held state. The z block's
-  * input is the middle node of vs, so its gm is read through the step of x.
+  * Weights and unit gm from 2 mV steps of each held state. A weight is the
+  * current that the step sends into z over the integrators' gain, as in
+  * core_a. The z block reads vs, so its gm is read through the step of x.
   set a_list = ( )
   foreach k 1 2 3
     set state = $states[$k]
-    set sign = $signs[$k]
     dc vd$state -2m 2m 2m
     let step = v($state)[2] - v($state)[0]
-    let a_state = $sign*(v(vs)[2] - v(vs)[0])/step
+    let a_state = -(i(vdz)[2] - i(vdz)[0])/step
     set a_list = ( $a_list $&a_state )
     if $k = 1
       let gm_y = abs(i(vdy)[2] - i(vdy)[0])/step
@@ -131,9 +130,10 @@ foreach side 1 -1
   let gm_z_us_$tag = 1e6*$gm_z
   let gm_y_us_$tag = 1e6*$gm_y
   let gm_x_us_$tag = 1e6*$gm_x
-  let a_z_$tag = $a_list[1]
-  let a_y_$tag = $a_list[2]
-  let a_x_$tag = $a_list[3]
+  let gain = ($gm_x + $gm_y)/2
+  let a_z_$tag = $a_list[1]/gain
+  let a_y_$tag = $a_list[2]/gain
+  let a_x_$tag = $a_list[3]/gain
   let vs_noise_total_uv_$tag = 1e6*$vs_total
   print vu_mv_$tag vs_error_mv_$tag gm_z_us_$tag gm_y_us_$tag gm_x_us_$tag
   print a_z_$tag a_y_$tag a_x_$tag vs_noise_total_uv_$tag

@@ -37,7 +37,7 @@ vic_vs ic_vs hold 0
 vic_vm ic_vm hold 0
 
 * Copy into vs: rd servoed to zero its current
-bcopy_rd copy_rd 0 v=v(vm)+1e8*i(vcopy_probe)
+bcopy_rd copy_rd 0 v=v(vm)-1e8*i(vcopy_probe)
 xcopy vgm 0 hold copy_rd copy_st copy_mid copy_vs copy_vm integrator
 vcopy_probe copy_vs hold 0
 vcopy_st copy_st hold 0
