@@ -648,6 +648,8 @@ The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_col
 
 ## Block benches for the rebuilt core
 
+The figures in this section are from the first cut of the rebuilt core, before the copies moved behind the middle cells and the gm servo set the rail (next sections).
+
 The rebuilt integrator block (ports vgm, vss, in, rd, st, mid, vs, vm) is non-inverting, and the next block reads its middle node, so the block benches were redrawn around it. Every figure below is from the schematic, run with `signoff sim signoff/driftchaos.toml BENCH --corner tt,slow_cold,fast_hot -j 1 --samples 0` unless a row says otherwise.
 
 The integrator bench drives a previous state u through a middle cell into in, as the vs middle cell and every block's middle node do in the core. gm, tau and the leak are then read from state to state, which is what the equation's tau = C/(2 gc) means. Driving in directly gives the two full units' 4 gc and half the tau (gm_in_us is printed beside it). rd is tied to st, st sits on a 21 x 21 um MIM, a second block loads mid with its two full units, and the block's vs and vm are held at vm by probes. The leak is go/gm, where go is the net conductance at st read from a 1 mV step of st with the input held, so the cancel unit's negative conductance is counted with its sign. The deck checks it against the gain at 100 Hz. gc RS reads RS from a copy of the core's r_s1 to r_s5 (4.33 segments) hung on the bench, so that copy has to follow the core's resistors. The current limit drives in itself from vss to vgm. Note that the old deck wrote this sweep as `dc vdrive $&low $&high 5m`, which here failed with "&low: no such variable", so the old current-limit figures probably came from the +-240 mV sweep.
@@ -685,3 +687,29 @@ loop_lag compared the return ratio with a loop whose return paths kept their 100
 core_caps joined the core's vm to the replica's. With the states held at vm the twins return the middle nodes' current into vm and the shared node latched at 1.05 V, so the first run read a spread of 1.3% with every unit near cut-off. The core's vm now sits on a copy of the replica's, and the deck fails outside 0.45 to 0.9 V. Its replica is now a full unit (two fingers), and the spread reads 4.05%, 3.22% and 6.16% at tt, slow_cold and fast_hot (`signoff sim signoff/chaos_core.toml core_caps --corner tt,slow_cold,fast_hot --schematic -j 2`), with x, which also carries the sign inverter's gate, 3 to 6% above z and y.
 
 The noise bench's weights now all read vs falling with each state (0.77, 0.77 and 0.79 at tt on the upper equilibrium). rail_starts runs on the new core, but all eight starts at tt settle within 0.6 us at x = vm - 99 mV and stay there.
+
+## Copies behind the middle cells
+
+In the first cut of the rebuilt core each copy was a half unit reading its state straight into vs, and the z block read vs through a middle cell of its own. core_a (`signoff sim signoff/driftchaos.toml core_a --corner tt`, schematic, rail loop before the servo) read the weights at +1 Vu 20% above those at -1 Vu (a_z 0.87 against 0.72). Two causes showed in the operating points. The copy's gm rises by 9% from -1 Vu to +1 Vu, because the unit's NMOS has more transconductance factor than its PMOS at this rail. And vs swings with the copies' sum, so the copy that carries more current also sees its drain pulled toward its own rail, where its output conductance grows (the PMOS copy read 13 uS at vs 80 mV above vm, against 4 uS for the NMOS on the other side).
+
+So each block now copies its state through its middle cell: the copy is a full unit reading the middle node into vs, and the twin a half unit reading the state into vm. The copy and the next block's input then share one middle cell, and every state reaches vs through the same devices. vs now rises with u, so the z block reads vs straight, the sign circuit's sn output goes into vs, and the vs middle cell is gone. The z block's two full units give 4 gc from vs, so a = 2 gc RS, and RS falls to 2.5 segments, which halves the swing of vs and the share of the copies' output conductance in it.
+
+core_a now reads each weight as the current that a state step sends into z, over the integrators' own gain from state to state, so the losses at vs and the z block's input are counted and the figure does not depend on how vs is referred. Its state drives now go through 1 ohm, since 100 ohm let z move by about 5% of a y or x step and read those weights low. loop_lag compares the return ratio with one whose paths keep their 100 kHz weight and whose states are ideal integrator chains of the measured magnitude (each phase rounded to a quarter turn), so the lead resistors on the MIMs count against the poles they are there to cancel. It also reads the return ratio to 2 GHz above four times the scroll frequency (loop_hf_db).
+
+With the gm servo and the two-finger replica merged (`signoff sim signoff/driftchaos.toml core_a integrator copy_lin offsets loop_lag --corner tt,slow_cold,fast_hot --samples 0`, schematic, runs build/ca4 and build/blk2 of this session):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| weights at +-1 Vu (core_a) | 0.76 to 0.82 | 0.83 to 0.86 | 0.67 to 0.77 |
+| weights at +-2 Vu (core_a) | 0.74 to 0.80 | 0.87 to 0.99 | 0.48 to 0.70 |
+| weight_spread | 9.9% | 18.1% | 43.1% |
+| vu_mv (farther side) | 111.2 | 110.1 | 116.3 |
+| tau_ns (integrator) | 1.53 | 1.88 | 1.24 |
+| leak (integrator) | -0.0015 | -0.0050 | +0.0200 |
+| gc_rs (integrator) | 0.482 | 0.481 | 0.475 |
+| copy_lin_pct | 6.4 | 33.6 | 28.7 |
+| copy_sat | 0.99 | 1.19 | 0.74 |
+| loop_lag, tau | 0.085 | -0.010 | 0.261 |
+| vs_offset_mv, no mismatch | 0.00 | -0.42 | 0.50 |
+
+The servo holds gc RS within 1.3% over the corners, and the nominal offsets are gone with the two-finger replica. What is left is the unit's own curvature. At slow_cold the servo's gm needs less overdrive, the units sit near moderate inversion, and gm grows away from the trip, so the weights at 2 Vu rise to 0.99. At fast_hot the rail is only 0.52 V above vm, and the middle cell's input PMOS nears triode for a state 2 Vu below vm, so the weights there fall to 0.48. Neither is mended by RS, which moves every weight together.
