@@ -53,9 +53,12 @@ let is_ua = 1e6*swing
 let delta = high/(-low)
 let twin_pct = 100*vecmax(abs(isn + isp))/swing
 
+* Each edge is read against its own side's plateau. Against the mean of the
+* two, a sample with Delta beyond about 1.1 never reaches the weaker side's
+* level, and the measure fails with Delta still readable.
 * Failing values stand until each measure finds its crossing
-let upper = isn - 0.95*swing
-let lower = isn + 0.95*swing
+let upper = isn - 0.95*high
+let lower = isn - 0.95*low
 let x_upper = -1
 let x_lower = 1
 let trip_first = 1

@@ -4,194 +4,250 @@ K {}
 V {}
 S {}
 E {}
-T {Sign inverter and current-steering V-to-I, sn = -Is sgn x into vs and its twin sp = +Is sgn x into vm} -300 -820 0 0 0.3 0.3 {}
-T {Sign inverter} -40 -740 0 0 0.3 0.3 {}
-T {Steering drive} 280 -740 0 0 0.3 0.3 {}
-T {Tail and steering pair} 1300 -740 0 0 0.3 0.3 {}
-T {The two drives overlap low through the transition: r2 has fallen before s2 rises, and s2 has fallen
-before r2 rises. One side of the pair then always conducts, the tail stays near 0.9 V and its mirror
-saturated, so sn + sp stays at zero through the transition. A drive that is high on both sides at once
-lifts the tail to 1.4 V, where the mirror loses up to a fifth of 2 Is.} 280 500 0 0 0.2 0.2 {layer=8}
-C {devices/iopin.sym} -300 -640 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -300 440 0 1 {name=p2 lab=vss}
-C {devices/iopin.sym} -300 -440 0 1 {name=p3 lab=vgm}
-C {devices/iopin.sym} -300 320 0 1 {name=p4 lab=nref}
-C {devices/iopin.sym} -300 -560 0 1 {name=p5 lab=pref}
-C {devices/iopin.sym} -300 0 0 1 {name=p6 lab=x}
-C {devices/iopin.sym} 2200 -100 0 0 {name=p7 lab=sn}
-C {devices/iopin.sym} 2200 100 0 0 {name=p8 lab=sp}
-N -300 -640 1240 -640 {lab=vdd}
-N 1240 -640 1400 -640 {lab=vdd}
-N 1400 -640 1560 -640 {lab=vdd}
-N 1560 -640 1720 -640 {lab=vdd}
-N 1720 -640 1880 -640 {lab=vdd}
-N 1880 -640 2040 -640 {lab=vdd}
-N -300 -440 20 -440 {lab=vgm}
-N 20 -440 340 -440 {lab=vgm}
-N 340 -440 660 -440 {lab=vgm}
-N 660 -440 980 -440 {lab=vgm}
-N -300 440 20 440 {lab=vss}
-N 20 440 340 440 {lab=vss}
-N 340 440 660 440 {lab=vss}
-N 660 440 980 440 {lab=vss}
-N 980 440 1240 440 {lab=vss}
-N 1240 440 1380 440 {lab=vss}
-N 1380 440 1520 440 {lab=vss}
-N 1520 440 1720 440 {lab=vss}
-N 1720 440 1860 440 {lab=vss}
-N 1860 440 2000 440 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=mn_s1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=mp_s1 L=0.5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l1 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l2 sig_type=std_logic lab=vss}
-N -300 0 -20 0 {lab=x}
-N -20 -300 -20 0 {lab=x}
-N -20 0 -20 200 {lab=x}
-N 20 -440 20 -330 {lab=vgm}
-N 20 -270 20 0 {lab=s1}
-N 20 0 20 170 {lab=s1}
-N 20 230 20 440 {lab=vss}
-N 20 0 160 0 {lab=s1}
-N 160 0 300 0 {lab=s1}
-C {devices/lab_pin.sym} 160 0 0 0 {name=l3 sig_type=std_logic lab=s1}
-T {replica unit on vgm,
-so the trip tracks vm} 40 -380 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 0 {name=mn_s2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 0 {name=mp_s2 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 340 -300 0 1 {name=l4 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 340 200 0 1 {name=l5 sig_type=std_logic lab=vss}
-N 300 -300 300 0 {lab=s1}
-N 300 0 300 200 {lab=s1}
-N 340 -440 340 -330 {lab=vgm}
-N 340 -270 340 0 {lab=s2}
-N 340 0 340 170 {lab=s2}
-N 340 230 340 440 {lab=vss}
-N 340 0 440 0 {lab=s2}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l6 sig_type=std_logic lab=s2}
-T {quarter-unit NMOS, a third of
-its PMOS: s2 falls fast, rises
-slowly and trips below r1} 360 -240 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 200 0 0 {name=mn_r1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=mp_r1 L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 -300 0 1 {name=l7 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 660 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 0 0 0 {name=l9 sig_type=std_logic lab=s1}
-N 560 0 620 0 {lab=s1}
-N 620 -300 620 0 {lab=s1}
-N 620 0 620 200 {lab=s1}
-N 660 -440 660 -330 {lab=vgm}
-N 660 -270 660 0 {lab=r1}
-N 660 0 660 170 {lab=r1}
-N 660 230 660 440 {lab=vss}
-N 660 0 800 0 {lab=r1}
-N 800 0 940 0 {lab=r1}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l10 sig_type=std_logic lab=r1}
-T {quarter unit, so it trips
-near vm, above s2's stage} 680 -240 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 200 0 0 {name=mn_r2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=mp_r2 L=0.5 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 -300 0 1 {name=l11 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 980 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-N 940 -300 940 0 {lab=r1}
-N 940 0 940 200 {lab=r1}
-N 980 -440 980 -330 {lab=vgm}
-N 980 -270 980 0 {lab=r2}
-N 980 0 980 170 {lab=r2}
-N 980 230 980 440 {lab=vss}
-N 980 0 1080 0 {lab=r2}
-C {devices/lab_pin.sym} 1080 0 0 1 {name=l13 sig_type=std_logic lab=r2}
-T {half-unit NMOS, half the PMOS:
-r2 falls fast and rises slowly} 1000 -240 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -540 0 0 {name=mp_tail1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -540 0 0 {name=mp_tail2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -540 0 0 {name=mp_tail3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -540 0 0 {name=mp_tail4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -540 0 0 {name=mp_tail5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -540 0 0 {name=mp_tail6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -540 0 0 {name=l14 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1360 -540 0 0 {name=l15 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1520 -540 0 0 {name=l16 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1680 -540 0 0 {name=l17 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1840 -540 0 0 {name=l18 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 2000 -540 0 0 {name=l19 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1240 -540 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1400 -540 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1560 -540 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 -540 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 -540 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2040 -540 0 1 {name=l25 sig_type=std_logic lab=vdd}
-N 1240 -640 1240 -570 {lab=vdd}
-N 1400 -640 1400 -570 {lab=vdd}
-N 1560 -640 1560 -570 {lab=vdd}
-N 1720 -640 1720 -570 {lab=vdd}
-N 1880 -640 1880 -570 {lab=vdd}
-N 2040 -640 2040 -570 {lab=vdd}
-N 1240 -510 1240 -460 {lab=tail}
-N 1400 -510 1400 -460 {lab=tail}
-N 1560 -510 1560 -460 {lab=tail}
-N 1720 -510 1720 -460 {lab=tail}
-N 1880 -510 1880 -460 {lab=tail}
-N 2040 -510 2040 -460 {lab=tail}
-N 1240 -460 1400 -460 {lab=tail}
-N 1400 -460 1560 -460 {lab=tail}
-N 1560 -460 1620 -460 {lab=tail}
-N 1620 -460 1720 -460 {lab=tail}
-N 1720 -460 1880 -460 {lab=tail}
-N 1880 -460 2040 -460 {lab=tail}
-T {six pref units give 2 Is, so Vu holds with temperature} 2100 -600 0 0 0.2 0.2 {layer=8}
-N 1620 -460 1620 -380 {lab=tail}
-N 1520 -380 1620 -380 {lab=tail}
-N 1620 -380 1720 -380 {lab=tail}
-N 1520 -380 1520 -330 {lab=tail}
-N 1720 -380 1720 -330 {lab=tail}
-C {devices/lab_pin.sym} 1620 -380 0 0 {name=l26 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=mp_steer L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l27 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {steers 2 Is into sn
-while x is below its trip} 1300 -220 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -300 0 1 {name=mp_ref L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1760 -300 0 1 {name=l29 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} 1720 -300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {wide pair, so the tail sits
-near 0.9 V with one side on} 1780 -220 0 0 0.2 0.2 {layer=8}
-N 1520 -270 1520 100 {lab=sn}
-N 1720 -270 1720 100 {lab=sp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 200 0 0 {name=mn_sink1 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 200 0 0 {name=mn_sink2 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=mn_sink3 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 200 0 0 {name=mn_sink4 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1840 200 0 0 {name=mn_sink5 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 200 0 0 {name=mn_sink6 L=1 W=1.97 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1200 200 0 0 {name=l31 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1340 200 0 0 {name=l32 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l33 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l34 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l35 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1960 200 0 0 {name=l36 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 1240 200 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 200 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 200 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2000 200 0 1 {name=l42 sig_type=std_logic lab=vss}
-N 1240 100 1380 100 {lab=sn}
-N 1380 100 1520 100 {lab=sn}
-N 1240 100 1240 170 {lab=sn}
-N 1380 100 1380 170 {lab=sn}
-N 1520 100 1520 170 {lab=sn}
-N 1720 100 1860 100 {lab=sp}
-N 1860 100 2000 100 {lab=sp}
-N 2000 100 2200 100 {lab=sp}
-N 1720 100 1720 170 {lab=sp}
-N 1860 100 1860 170 {lab=sp}
-N 2000 100 2000 170 {lab=sp}
-C {devices/lab_pin.sym} 1240 100 0 0 {name=l43 sig_type=std_logic lab=sn}
-N 1240 230 1240 440 {lab=vss}
-N 1380 230 1380 440 {lab=vss}
-N 1520 230 1520 440 {lab=vss}
-N 1720 230 1720 440 {lab=vss}
-N 1860 230 1860 440 {lab=vss}
-N 2000 230 2000 440 {lab=vss}
-T {Is out of each side: three nref units 4% narrow,
-since the reference's NMOS unit carries 4% more than its PMOS unit} 1260 300 0 0 0.2 0.2 {layer=8}
+T {Sign path: a diode-loaded gain chain from x into a current bridge, +Is sgn x out of sp (into vs) and its twin out of sn (into vm)} -400 -1000 0 0 0.3 0.3 {}
+T {Input unit and gain stages} -40 -820 0 0 0.3 0.3 {}
+T {Bridge} 1880 -820 0 0 0.3 0.3 {}
+T {Bias from pref} 2580 -820 0 0 0.3 0.3 {}
+T {full unit on vgm, as the vm replica,
+so the trip tracks vm} 40 -460 0 0 0.2 0.2 {layer=8}
+T {each diode load is the next stage's driver,
+so every stage sits at the next one's trip} 320 -460 0 0 0.2 0.2 {layer=8}
+T {rail-to-rail drive for the bridge} 1220 -460 0 0 0.2 0.2 {layer=8}
+T {mp_tail sources Is into whichever side its switch opens, mn_tail sinks Is from the other side, so
+sp and sn swing between +Is and -Is and Delta is mp_tail against mn_tail only. Both are mirrored
+inside the cell from one branch (mp_source, mn_diode, mn_copy, mp_diode), whose devices they match.
+The reference's own small devices then set Is but not Delta. nref is not used.} 1880 760 0 0 0.2 0.2 {layer=8}
+T {The replica switches put each diode at the drain voltage of the device it mirrors into,
+so the ratios hold at every corner.} 2580 640 0 0 0.2 0.2 {layer=8}
+C {devices/iopin.sym} -400 -900 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -860 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -820 0 1 {name=p3 lab=vgm}
+C {devices/ipin.sym} -400 -740 0 0 {name=p4 lab=nref}
+C {devices/ipin.sym} -400 -700 0 0 {name=p5 lab=pref}
+C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=x}
+C {devices/opin.sym} 2400 -100 0 0 {name=p7 lab=sn}
+C {devices/opin.sym} 2400 -60 0 0 {name=p8 lab=sp}
+N -400 -900 -340 -900 {lab=vdd}
+N -400 -860 -340 -860 {lab=vss}
+N -400 -820 -340 -820 {lab=vgm}
+N -400 -740 -340 -740 {lab=nref}
+N -400 -700 -340 -700 {lab=pref}
+N -400 0 -340 0 {lab=x}
+N 2340 -100 2400 -100 {lab=sn}
+N 2340 -60 2400 -60 {lab=sp}
+C {devices/lab_pin.sym} -340 -900 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -340 -860 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -340 -820 0 1 {name=l3 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} -340 -740 0 1 {name=l4 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} -340 -700 0 1 {name=l5 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} -340 0 0 1 {name=l6 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2340 -100 0 0 {name=l7 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2340 -60 0 0 {name=l8 sig_type=std_logic lab=sp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=mp_in L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -330 20 -360 {lab=vgm}
+N 20 -270 20 -240 {lab=stage1}
+N -20 -300 -60 -300 {lab=x}
+C {devices/lab_pin.sym} 20 -360 0 0 {name=l10 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 20 -240 0 0 {name=l11 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=mn_in L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 20 170 20 140 {lab=stage1}
+N 20 230 20 260 {lab=vss}
+N -20 200 -60 200 {lab=x}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l14 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -60 200 0 0 {name=l16 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=mp_load1 L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 320 -330 320 -360 {lab=vgm}
+N 320 -270 320 -240 {lab=stage1}
+N 280 -300 240 -300 {lab=stage1}
+C {devices/lab_pin.sym} 320 -360 0 0 {name=l20 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 320 -240 0 0 {name=l21 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 240 -300 0 0 {name=l22 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l23 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=mn_load1 L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 320 170 320 140 {lab=stage1}
+N 320 230 320 260 {lab=vss}
+N 280 200 240 200 {lab=stage1}
+C {devices/lab_pin.sym} 320 140 0 0 {name=l24 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l26 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {gain about 3} 300 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=mp_gain L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 620 -330 620 -360 {lab=vgm}
+N 620 -270 620 -240 {lab=stage2}
+N 580 -300 540 -300 {lab=stage1}
+C {devices/lab_pin.sym} 620 -360 0 0 {name=l30 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 620 -240 0 0 {name=l31 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 540 -300 0 0 {name=l32 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l33 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=mn_gain L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 620 170 620 140 {lab=stage2}
+N 620 230 620 260 {lab=vss}
+N 580 200 540 200 {lab=stage1}
+C {devices/lab_pin.sym} 620 140 0 0 {name=l34 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=mp_load2 L=0.5 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 920 -330 920 -360 {lab=vgm}
+N 920 -270 920 -240 {lab=stage2}
+N 880 -300 840 -300 {lab=stage2}
+C {devices/lab_pin.sym} 920 -360 0 0 {name=l40 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 920 -240 0 0 {name=l41 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 840 -300 0 0 {name=l42 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l43 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=mn_load2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 920 170 920 140 {lab=stage2}
+N 920 230 920 260 {lab=vss}
+N 880 200 840 200 {lab=stage2}
+C {devices/lab_pin.sym} 920 140 0 0 {name=l44 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 200 0 0 {name=l46 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l47 sig_type=std_logic lab=vss}
+T {gain about 2.6, a lighter
+load than the drive stage's,
+so its trip sits a little off} 900 300 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=mp_drive L=0.5 W=5.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1220 -330 1220 -360 {lab=vgm}
+N 1220 -270 1220 -240 {lab=steer_sp}
+N 1180 -300 1140 -300 {lab=stage2}
+C {devices/lab_pin.sym} 1220 -360 0 0 {name=l50 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 1220 -240 0 0 {name=l51 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1140 -300 0 0 {name=l52 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l53 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=mn_drive L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 1220 170 1220 140 {lab=steer_sp}
+N 1220 230 1220 260 {lab=vss}
+N 1180 200 1140 200 {lab=stage2}
+C {devices/lab_pin.sym} 1220 140 0 0 {name=l54 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l56 sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=mp_invert L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1520 -330 1520 -360 {lab=vgm}
+N 1520 -270 1520 -240 {lab=steer_sn}
+N 1480 -300 1440 -300 {lab=steer_sp}
+C {devices/lab_pin.sym} 1520 -360 0 0 {name=l60 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 1520 -240 0 0 {name=l61 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 1440 -300 0 0 {name=l62 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l63 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=mn_invert L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 1520 170 1520 140 {lab=steer_sn}
+N 1520 230 1520 260 {lab=vss}
+N 1480 200 1440 200 {lab=steer_sp}
+C {devices/lab_pin.sym} 1520 140 0 0 {name=l64 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 1520 260 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 200 0 0 {name=l66 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -600 0 0 {name=mp_tail L=8 W=42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2070 -630 2070 -660 {lab=vdd}
+N 2070 -570 2070 -540 {lab=ptail}
+N 2030 -600 1990 -600 {lab=pbias}
+C {devices/lab_pin.sym} 2070 -660 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2070 -540 0 0 {name=l71 sig_type=std_logic lab=ptail}
+C {devices/lab_pin.sym} 1990 -600 0 0 {name=l72 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2070 -600 0 1 {name=l73 sig_type=std_logic lab=vdd}
+T {336 um2, Is} 2110 -660 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=mp_sp L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1920 -330 1920 -360 {lab=ptail}
+N 1920 -270 1920 -240 {lab=sp}
+N 1880 -300 1840 -300 {lab=steer_sp}
+C {devices/lab_pin.sym} 1920 -360 0 0 {name=l80 sig_type=std_logic lab=ptail}
+C {devices/lab_pin.sym} 1920 -240 0 0 {name=l81 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1840 -300 0 0 {name=l82 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=mp_sn L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2220 -330 2220 -360 {lab=ptail}
+N 2220 -270 2220 -240 {lab=sn}
+N 2180 -300 2140 -300 {lab=steer_sn}
+C {devices/lab_pin.sym} 2220 -360 0 0 {name=l84 sig_type=std_logic lab=ptail}
+C {devices/lab_pin.sym} 2220 -240 0 0 {name=l85 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2140 -300 0 0 {name=l86 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 2220 -300 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=mn_sp L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 1920 170 1920 140 {lab=sp}
+N 1920 230 1920 260 {lab=ntail}
+N 1880 200 1840 200 {lab=steer_sp}
+C {devices/lab_pin.sym} 1920 140 0 0 {name=l90 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1920 260 0 0 {name=l91 sig_type=std_logic lab=ntail}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l92 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=mn_sn L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2220 170 2220 140 {lab=sn}
+N 2220 230 2220 260 {lab=ntail}
+N 2180 200 2140 200 {lab=steer_sn}
+C {devices/lab_pin.sym} 2220 140 0 0 {name=l94 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2220 260 0 0 {name=l95 sig_type=std_logic lab=ntail}
+C {devices/lab_pin.sym} 2140 200 0 0 {name=l96 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 500 0 0 {name=mn_tail L=8 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2070 470 2070 440 {lab=ntail}
+N 2070 530 2070 560 {lab=vss}
+N 2030 500 1990 500 {lab=nbias}
+C {devices/lab_pin.sym} 2070 440 0 0 {name=l100 sig_type=std_logic lab=ntail}
+C {devices/lab_pin.sym} 2070 560 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1990 500 0 0 {name=l102 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2070 500 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {152 um2, Is} 2110 560 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=mp_source L=1 W=12.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2620 -630 2620 -660 {lab=vdd}
+N 2620 -570 2620 -540 {lab=nbias}
+N 2580 -600 2540 -600 {lab=pref}
+C {devices/lab_pin.sym} 2620 -660 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 -540 0 0 {name=l111 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2540 -600 0 0 {name=l112 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2620 -600 0 1 {name=l113 sig_type=std_logic lab=vdd}
+T {three reference units and 6%,
+for Is of 32.6 uA at tt} 2660 -700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=mn_replica_diode L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2620 170 2620 140 {lab=nbias}
+N 2620 230 2620 260 {lab=ndiode}
+N 2580 200 2540 200 {lab=vgm}
+C {devices/lab_pin.sym} 2620 140 0 0 {name=l120 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2620 260 0 0 {name=l121 sig_type=std_logic lab=ndiode}
+C {devices/lab_pin.sym} 2540 200 0 0 {name=l122 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 500 0 0 {name=mn_diode L=8 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2620 470 2620 440 {lab=ndiode}
+N 2620 530 2620 560 {lab=vss}
+N 2580 500 2540 500 {lab=nbias}
+C {devices/lab_pin.sym} 2620 440 0 0 {name=l124 sig_type=std_logic lab=ndiode}
+C {devices/lab_pin.sym} 2620 560 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 500 0 0 {name=l126 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2620 500 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 200 0 0 {name=mn_replica_copy L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2920 170 2920 140 {lab=pbias}
+N 2920 230 2920 260 {lab=ncopy}
+N 2880 200 2840 200 {lab=vgm}
+C {devices/lab_pin.sym} 2920 140 0 0 {name=l130 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2920 260 0 0 {name=l131 sig_type=std_logic lab=ncopy}
+C {devices/lab_pin.sym} 2840 200 0 0 {name=l132 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 2920 200 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 500 0 0 {name=mn_copy L=8 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 2920 470 2920 440 {lab=ncopy}
+N 2920 530 2920 560 {lab=vss}
+N 2880 500 2840 500 {lab=nbias}
+C {devices/lab_pin.sym} 2920 440 0 0 {name=l134 sig_type=std_logic lab=ncopy}
+C {devices/lab_pin.sym} 2920 560 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2840 500 0 0 {name=l136 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2920 500 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -600 0 0 {name=mp_diode L=8 W=42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2920 -630 2920 -660 {lab=vdd}
+N 2920 -570 2920 -540 {lab=pdiode}
+N 2880 -600 2840 -600 {lab=pbias}
+C {devices/lab_pin.sym} 2920 -660 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2920 -540 0 0 {name=l141 sig_type=std_logic lab=pdiode}
+C {devices/lab_pin.sym} 2840 -600 0 0 {name=l142 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2920 -600 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=mp_replica L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2920 -330 2920 -360 {lab=pdiode}
+N 2920 -270 2920 -240 {lab=pbias}
+N 2880 -300 2840 -300 {lab=vss}
+C {devices/lab_pin.sym} 2920 -360 0 0 {name=l144 sig_type=std_logic lab=pdiode}
+C {devices/lab_pin.sym} 2920 -240 0 0 {name=l145 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2840 -300 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 -300 0 1 {name=l147 sig_type=std_logic lab=vdd}

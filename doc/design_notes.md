@@ -599,3 +599,34 @@ A limit that holds needs a sharper knee than a triode device gives, at no more t
 Attempt 2 held the replica at its real target, so the units' current rose and gc RS at tt went above its band. Attempt 3 kept its amplifier and Miller capacitor and narrowed the two reference units from W = 2 um to 1.7 um, so that gc RS returns to the middle of its band (the rail_sense bench's target copy was narrowed with them). With `signoff sim signoff/driftchaos.toml integrator rail_sense --corner tt,slow_cold,fast_hot -j 3 --samples 0` (chaos_core extracted, the rest schematic) the sense error was 0.59, 0.52 and 0.58%, gc RS 0.575, 0.565 and 0.566, which meets gm_rs_spread at all three corners, and integrator_linearity was met at all three (5.3, 12.9 and 8.4%). The integrator bench's tau rose to 6.06 ns at slow_cold, where its unity frequency now sees a rail that the slower loop leaves softer in the chaos band (an apparent state capacitance of 3.5 pF against 2.2 pF at tt).
 
 The chaos bench (`signoff sim signoff/driftchaos.toml chaos --corner tt,slow_cold,fast_hot -j 3 --samples 0`) read a line of 5.3, 4.6 and 57.0% and a ones fraction of 0.355, 0.495 and 0.07. The core locked on one scroll at fast_hot and the tt ones fraction left its band, so the change was not adopted. As with the gm servo, a loop that holds the units' current closely is only worth adopting once the core's a and leak are at their budgets, because at a near 0.45 the orbit moves between chaos and a near-periodic cycle with a few percent of gc.
+
+## Fast sign path
+
+The sign cell is now a gain chain into a current bridge. A full unit on vgm (the integrators' two-finger unit) reads x, the top of x's two lead resistors. Its diode-connected load is the same device as the next stage's driver, so every stage rests at the next one's trip. Two diode-loaded stages (gain about 2.7 and 2.6) are followed by two inverters, whose outputs drive a PMOS and an NMOS switch pair. mp_tail (W 42, L 8, 336 um2) sources Is into the side that its switch opens and mn_tail (W 19, L 8, 152 um2) sinks Is from the other side, so Delta is mp_tail against mn_tail alone, with no factor of two as in a tail of 2 Is over two sinks. Both are mirrored inside the cell from one branch fed by three pref units (mp_source, mn_diode, mn_copy, mp_diode), so vu_ref's small reference devices set Is but not Delta. Replica switches put each diode at the drain voltage of the device that it mirrors into. nref is no longer used.
+
+Figures from `signoff sim signoff/driftchaos.toml sign_vi --corner tt,slow_cold,fast_hot -j 2 --samples 0`, `signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 16 -j 2` and `signoff sim signoff/driftchaos.toml sign_delay --corner tt,slow_cold,fast_hot -j 2`, all on the schematic:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Is (uA) | 33.06 | 30.46 | 36.72 |
+| Delta | 1.0012 | 0.9994 | 1.0046 |
+| edge_mv | 0.11 | 0.12 | 0.52 |
+| trip_mv | 2.78 | 1.87 | 3.85 |
+| sign_delay (tau) | 0.458 | 0.396 | 0.557 |
+| tau in the delay deck (ns) | 1.62 | 2.24 | 1.36 |
+
+Over 16 mismatch samples at tt, Delta reads 0.9942 to 1.0070, and its mean plus and minus three sigma is 0.9874 to 1.0139 (the old cell read 0.775 to 1.137). The trip spreads from -5.8 to 15.4 mV (sigma 4.9 mV), wider than the old cell's, because the first stage's gain of 2.7 lets the second stage's small devices add to the input's offset. The nominal trip of 1.9 to 3.9 mV includes the difference between the one-finger vm replica and the two-finger input unit. The twin error through the transition (twin_pct) is 45 to 59%, since both switch pairs sit near their trips at once for a few picoseconds. The sign path draws 164 uA from vdd at tt with x at vm, and 198 uA with x 100 mV below it (op of the sign_vi bench's circuit with and without the cell). The input unit puts about 9 um2 of gate on x, some 70 fF with its Miller share, estimated from the device area and not measured.
+
+### Delay attempts
+
+sign_delay times the state cap's voltage xc crossing the sign trip against the sign current into vs crossing zero, with y held one Vu off vm, and takes tau from xc's slope at the crossing. The lead of x over xc (510 ohm against the MIM, about 0.46 ns at tt) is inside the figure. The chain alone was timed in scratch decks at tt, with x ramped at 62.5 mV/ns through 300 ohm from its trip to the bridge's zero crossing:
+
+1. Two diode-loaded stages, two inverters and wide switches (PMOS W 8, NMOS W 3): 1.40 ns. The inverters slew the switch gates from rail to rail with a few microamps, since their input moves only about 0.4 V/ns.
+2. Switches cut to PMOS W 2 and NMOS W 1 to 4, inverters resized: 1.13 to 1.22 ns. This is the adopted chain (0.40 to 0.56 tau in sign_delay).
+3. The bridge driven from the second diode stage and one inverter: 0.97 to 1.0 ns, but the transition then reached 4.3 to 4.5 mV against 5 mV. A third diode stage before the inverters gave 1.06 to 1.4 ns.
+
+Each diode-loaded stage costs about 0.25 ns for its gain of 2.5 to 3 (its node carries the next stage's gate and its own driver's drain and Miller charge), and the first inverter must still swing a switch gate by 0.6 V. The 0.15 tau row needs about 0.7 ns from x to the bridge at tt, so sign_delay stays pending.
+
+### Failed measures in the sign_vi mismatch run
+
+`signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 16 -j 2` on the old cell failed five samples (1, 4 and 10 on x_lower, 15 and 16 on x_upper). Those samples have Delta of 1.109, 1.123, 1.137, 0.775 and 0.895. The bench put both 0.95 levels at 0.95 of the mean of the two plateaus, so once Delta leaves about 0.9 to 1.1 the weaker side never reaches its level and the measure finds nothing. It is neither a second operating point nor the harness. The deck left in a sample's folder reproduces its run exactly (sample 14, Delta 0.910, sample 1, Delta 1.109 and the failed measure) when ngspice reads the kit's init file with ngbehavior=hsa. Run without it, as a plain `ngspice -b run.sp` in a copy of the folder, the same deck gives Delta 1.036 and 0.987, since the models then read nf and the mismatch parameters differently. The bench now reads each edge against its own side's plateau, and all 16 samples of the new cell measure.
