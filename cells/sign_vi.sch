@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} -340 0 0 1 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2340 -100 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2340 -60 0 0 {name=l8 sig_type=std_logic lab=sp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=mp_in L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 20 -330 20 -360 {lab=nlocal}
+N 20 -330 20 -360 {lab=vgm}
 N 20 -270 20 -240 {lab=stage1}
 N -20 -300 -60 -300 {lab=x}
-C {devices/lab_pin.sym} 20 -360 0 0 {name=l10 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 20 -360 0 0 {name=l10 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l11 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=mn_in L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 20 170 20 140 {lab=stage1}
 N 20 230 20 260 {lab=vss}
@@ -60,13 +60,13 @@ C {devices/lab_pin.sym} 20 260 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 200 0 0 {name=l16 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=mp_load1 L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 320 -330 320 -360 {lab=nlocal}
+N 320 -330 320 -360 {lab=vgm}
 N 320 -270 320 -240 {lab=stage1}
 N 280 -300 240 -300 {lab=stage1}
-C {devices/lab_pin.sym} 320 -360 0 0 {name=l20 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 320 -360 0 0 {name=l20 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l21 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 240 -300 0 0 {name=l22 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l23 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l23 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=mn_load1 L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 320 170 320 140 {lab=stage1}
 N 320 230 320 260 {lab=vss}
@@ -77,13 +77,13 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l26 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {gain about 3} 300 300 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=mp_gain L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 620 -330 620 -360 {lab=nlocal}
+N 620 -330 620 -360 {lab=vgm}
 N 620 -270 620 -240 {lab=stage2}
 N 580 -300 540 -300 {lab=stage1}
-C {devices/lab_pin.sym} 620 -360 0 0 {name=l30 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 620 -360 0 0 {name=l30 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 620 -240 0 0 {name=l31 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l32 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l33 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l33 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=mn_gain L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 620 170 620 140 {lab=stage2}
 N 620 230 620 260 {lab=vss}
@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 620 260 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=mp_load2 L=0.5 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 920 -330 920 -360 {lab=nlocal}
+N 920 -330 920 -360 {lab=vgm}
 N 920 -270 920 -240 {lab=stage2}
 N 880 -300 840 -300 {lab=stage2}
-C {devices/lab_pin.sym} 920 -360 0 0 {name=l40 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 920 -360 0 0 {name=l40 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 920 -240 0 0 {name=l41 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 840 -300 0 0 {name=l42 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l43 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l43 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=mn_load2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 920 170 920 140 {lab=stage2}
 N 920 230 920 260 {lab=vss}
@@ -112,13 +112,13 @@ T {gain about 2.6, a lighter
 load than the drive stage's,
 so its trip sits a little off} 900 300 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=mp_drive L=0.5 W=5.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1220 -330 1220 -360 {lab=nlocal}
+N 1220 -330 1220 -360 {lab=vgm}
 N 1220 -270 1220 -240 {lab=steer_sp}
 N 1180 -300 1140 -300 {lab=stage2}
-C {devices/lab_pin.sym} 1220 -360 0 0 {name=l50 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 1220 -360 0 0 {name=l50 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 1220 -240 0 0 {name=l51 sig_type=std_logic lab=steer_sp}
 C {devices/lab_pin.sym} 1140 -300 0 0 {name=l52 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l53 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l53 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=mn_drive L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1220 170 1220 140 {lab=steer_sp}
 N 1220 230 1220 260 {lab=vss}
@@ -128,13 +128,13 @@ C {devices/lab_pin.sym} 1220 260 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l56 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=mp_invert L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1520 -330 1520 -360 {lab=nlocal}
+N 1520 -330 1520 -360 {lab=vgm}
 N 1520 -270 1520 -240 {lab=steer_sn}
 N 1480 -300 1440 -300 {lab=steer_sp}
-C {devices/lab_pin.sym} 1520 -360 0 0 {name=l60 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 1520 -360 0 0 {name=l60 sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 1520 -240 0 0 {name=l61 sig_type=std_logic lab=steer_sn}
 C {devices/lab_pin.sym} 1440 -300 0 0 {name=l62 sig_type=std_logic lab=steer_sp}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l63 sig_type=std_logic lab=nlocal}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l63 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=mn_invert L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1520 170 1520 140 {lab=steer_sn}
 N 1520 230 1520 260 {lab=vss}
@@ -251,71 +251,3 @@ C {devices/lab_pin.sym} 2920 -360 0 0 {name=l144 sig_type=std_logic lab=pdiode}
 C {devices/lab_pin.sym} 2920 -240 0 0 {name=l145 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2840 -300 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 -300 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {Local rail} -40 960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1150 0 0 {name=mp_level L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 20 1120 20 1090 {lab=vgm}
-N 20 1180 20 1210 {lab=vin}
-N -20 1150 -60 1150 {lab=vin}
-C {devices/lab_pin.sym} 20 1090 0 0 {name=l201 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 20 1210 0 0 {name=l202 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} -60 1150 0 0 {name=l203 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l204 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1450 0 0 {name=mn_level L=8 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 20 1420 20 1390 {lab=vin}
-N 20 1480 20 1510 {lab=vss}
-N -20 1450 -60 1450 {lab=nbias}
-C {devices/lab_pin.sym} 20 1390 0 0 {name=l205 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 20 1510 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -60 1450 0 0 {name=l207 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1150 0 0 {name=mp_sense L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 320 1120 320 1090 {lab=nlocal}
-N 320 1180 320 1210 {lab=dgate}
-N 280 1150 240 1150 {lab=vin}
-C {devices/lab_pin.sym} 320 1090 0 0 {name=l209 sig_type=std_logic lab=nlocal}
-C {devices/lab_pin.sym} 320 1210 0 0 {name=l210 sig_type=std_logic lab=dgate}
-C {devices/lab_pin.sym} 240 1150 0 0 {name=l211 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 320 1150 0 1 {name=l212 sig_type=std_logic lab=nlocal}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1450 0 0 {name=mn_sense L=8 W=76 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 320 1420 320 1390 {lab=dgate}
-N 320 1480 320 1510 {lab=vss}
-N 280 1450 240 1450 {lab=nbias}
-C {devices/lab_pin.sym} 320 1390 0 0 {name=l213 sig_type=std_logic lab=dgate}
-C {devices/lab_pin.sym} 320 1510 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 1450 0 0 {name=l215 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 320 1450 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1150 0 0 {name=mp_pass L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 620 1120 620 1090 {lab=vdd}
-N 620 1180 620 1210 {lab=nlocal}
-N 580 1150 540 1150 {lab=dgate}
-C {devices/lab_pin.sym} 620 1090 0 0 {name=l217 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 1210 0 0 {name=l218 sig_type=std_logic lab=nlocal}
-C {devices/lab_pin.sym} 540 1150 0 0 {name=l219 sig_type=std_logic lab=dgate}
-C {devices/lab_pin.sym} 620 1150 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1150 0 0 {name=c_dgate
-W=5
-L=5
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-N 900 1120 900 1090 {lab=dgate}
-N 900 1180 900 1210 {lab=vdd}
-C {devices/lab_pin.sym} 900 1090 0 0 {name=l221 sig_type=std_logic lab=dgate}
-C {devices/lab_pin.sym} 900 1210 0 0 {name=l222 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1150 0 0 {name=c_nlocal
-W=12
-L=12
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-N 1100 1120 1100 1090 {lab=nlocal}
-N 1100 1180 1100 1210 {lab=vss}
-C {devices/lab_pin.sym} 1100 1090 0 0 {name=l223 sig_type=std_logic lab=nlocal}
-C {devices/lab_pin.sym} 1100 1210 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {mp_sense sits at mp_level's current density, so nlocal
-rests at vgm. The chain's current grows with |x - vm|
-and now comes from vdd through mp_pass, so the core's
-rail sees only mp_level's constant 33 uA.} -40 1560 0 0 0.2 0.2 {layer=8}
-T {four fingers of each, 133 uA} 260 1280 0 0 0.2 0.2 {layer=8}

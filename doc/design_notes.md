@@ -741,6 +741,34 @@ sign_delay times the state cap's voltage xc crossing the sign trip against the s
 
 Each diode-loaded stage costs about 0.25 ns for its gain of 2.5 to 3 (its node carries the next stage's gate and its own driver's drain and Miller charge), and the first inverter must still swing a switch gate by 0.6 V. The 0.15 tau row needs about 0.7 ns from x to the bridge at tt, so sign_delay stays pending.
 
+### Attempt on the rail load
+
+The chain's supply current is least at its trip and grows on both sides, since each diode-loaded stage adds its load's current to its driver's (roughly a square law in x - vm). A scratch DC sweep of the sign_vi bench's circuit at tt, with each stage's rail on its own probe, reads the first stage at 48 uA at the trip, 67 uA at -100 mV and 77 uA at +100 mV, and the second stage at 17, 45 and 36 uA. At the two equilibria the chain's current into vgm therefore moves with x at -0.48 and +0.57 uA/mV, about 1.5 gc, with opposite signs on the two sides. The rail carries this into every unit of the core, so one equilibrium gains lag and the other lead.
+
+The chain was moved onto a local rail, nlocal, made by a flipped voltage follower. A level replica mp_level (PMOS W 16, L 1, from vgm, sunk by mn_level, a copy of mn_tail) sets vin. mp_sense (four such fingers, sunk by four copies of mn_tail) holds nlocal one Vsg above vin, so nlocal rests at vgm (1.6 mV above it at tt), and mp_pass (W 8, L 0.5) feeds the chain from vdd. The core's rail then sees only mp_level's constant 33 uA. c_dgate (5 x 5 um) and c_nlocal (12 x 12 um) set the follower's settling, and a 133 uA sense branch was the least of those tried that kept the follower's lag from shifting the trip during the ramp.
+
+With an ideal sign current in the core's netlist (a tanh current of Is into vs and out of vm, scratch copy of the loop_lag deck, schematic) the loop reads the lag that the core alone gives. With the core's rail on an ideal copy of vgm as well, the two equilibria read 0.139 and 0.149 tau at tt, so what is left comes through vgm from the core's own units. Figures in tau, lag_plus and lag_minus, the cell's figures from `signoff sim signoff/driftchaos.toml loop_lag --corner tt,slow_cold,fast_hot -j 2 --samples 0` (run build/ll1, and build/ll0fh for main's cell at fast_hot), the references from scratch copies of the same decks, all on the schematic:
+
+| Sign cell | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| chain on vgm (main) | 0.368 / -0.187 | 0.313 / -0.422 | 0.349 / 0.068 |
+| chain on nlocal | 0.150 / -0.026 | 0.039 / -0.198 | 0.187 / 0.123 |
+| ideal sign current | 0.143 / -0.043 | 0.032 / -0.223 | 0.197 / 0.112 |
+
+The local rail brings the loop to within 0.03 tau of an ideal sign current at every corner. The upper and lower equilibria still differ by 0.18 and 0.24 tau at tt and slow_cold, which no sign cell that is quiet on the rail can mend. Why the old cell read 0.085 and 0.065 at tt was not measured here. A rail current that falls away from the trip, as an unloaded inverter's does, would cancel part of the core's.
+
+The cell's other rows (`signoff sim signoff/driftchaos.toml sign_vi --corner tt,slow_cold,fast_hot -j 2 --samples 0`, run build/sv1, and `signoff sim signoff/driftchaos.toml sign_delay --corner tt,slow_cold,fast_hot -j 2 --samples 0`, run build/sd1, schematic):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Is (uA) | 33.07 | 30.44 | 36.72 |
+| Delta | 1.0011 | 0.9986 | 1.0042 |
+| edge_mv | 0.10 | 0.10 | 0.74 |
+| trip_mv | -1.10 | -3.90 | 1.37 |
+| sign_delay (tau) | 0.549 | 0.525 | 0.633 |
+
+The delay is 0.09, 0.13 and 0.08 tau worse than on vgm at tt, slow_cold and fast_hot, and at slow_cold the falling edge reads only 0.263 tau against the rising edge's 0.525, so the trip moves during the ramp. The cause is nlocal, which the follower holds to about 50 ohm at DC but not through the 1 to 2 ns of the approach, when the chain's current falls by some 50 uA. A smaller sense branch (33 uA) put the rising and falling delays at 0.66 and 0.27 tau at tt, and larger capacitors at nlocal only slowed the follower. At slow_cold the trip moves 5.8 mV down, to within 0.1 mV of the sign_trip row. The mismatch run was not made. The cell draws 343 uA from vdd at tt with x at vm, 33 uA of it through vgm, and 377 uA with x 100 mV either side (op of the sign_vi bench's circuit with the cell's pins on probes), against 164 uA before. Since the delay grew, the local rail was not adopted and sign_vi stays as it was. The drawn cell is kept in the branch's history for the next attempt, which needs a faster follower or a chain whose current does not move with x.
+
 ### Failed measures in the sign_vi mismatch run
 
 `signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 16 -j 2` on the old cell failed five samples (1, 4 and 10 on x_lower, 15 and 16 on x_upper). Those samples have Delta of 1.109, 1.123, 1.137, 0.775 and 0.895. The bench put both 0.95 levels at 0.95 of the mean of the two plateaus, so once Delta leaves about 0.9 to 1.1 the weaker side never reaches its level and the measure finds nothing. It is neither a second operating point nor the harness. The deck left in a sample's folder reproduces its run exactly (sample 14, Delta 0.910, sample 1, Delta 1.109 and the failed measure) when ngspice reads the kit's init file with ngbehavior=hsa. Run without it, as a plain `ngspice -b run.sp` in a copy of the folder, the same deck gives Delta 1.036 and 0.987, since the models then read nf and the mismatch parameters differently. The bench now reads each edge against its own side's plateau, and all 16 samples of the new cell measure.
