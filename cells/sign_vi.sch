@@ -4,15 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Sign path: a diode-loaded gain chain from x into a current bridge, +Is sgn x out of sp (into vs) and its twin out of sn (into vm)} -400 -1000 0 0 0.3 0.3 {}
-T {Input unit and gain stages} -40 -820 0 0 0.3 0.3 {}
+T {Sign path: an inverter chain from x into a current bridge, +Is sgn x out of sp and -Is sgn x out of sn} -400 -1000 0 0 0.3 0.3 {}
+T {Sign inverter and drive} -40 -820 0 0 0.3 0.3 {}
 T {Bridge} 1880 -820 0 0 0.3 0.3 {}
 T {Bias from pref} 2580 -820 0 0 0.3 0.3 {}
 T {full unit on vgm, as the vm replica,
 so the trip tracks vm} 40 -460 0 0 0.2 0.2 {layer=8}
-T {each diode load is the next stage's driver,
-so every stage sits at the next one's trip} 320 -460 0 0 0.2 0.2 {layer=8}
-T {rail-to-rail drive for the bridge} 1220 -460 0 0 0.2 0.2 {layer=8}
 T {mp_tail sources Is into whichever side its switch opens, mn_tail sinks Is from the other side, so
 sp and sn swing between +Is and -Is and Delta is mp_tail against mn_tail only. Both are mirrored
 inside the cell from one branch (mp_source, mn_diode, mn_copy, mp_diode), whose devices they match.
@@ -45,104 +42,74 @@ C {devices/lab_pin.sym} 2340 -100 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2340 -60 0 0 {name=l8 sig_type=std_logic lab=sp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=mp_in L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -330 20 -360 {lab=vgm}
-N 20 -270 20 -240 {lab=stage1}
+N 20 -270 20 -240 {lab=s1}
 N -20 -300 -60 -300 {lab=x}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l10 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 20 -240 0 0 {name=l11 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 20 -240 0 0 {name=l11 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} -60 -300 0 0 {name=l12 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l13 sig_type=std_logic lab=vgm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=mn_in L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 20 170 20 140 {lab=stage1}
+N 20 170 20 140 {lab=s1}
 N 20 230 20 260 {lab=vss}
 N -20 200 -60 200 {lab=x}
-C {devices/lab_pin.sym} 20 140 0 0 {name=l14 sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l14 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 200 0 0 {name=l16 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=mp_load1 L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=mp_s2 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 320 -330 320 -360 {lab=vgm}
-N 320 -270 320 -240 {lab=stage1}
-N 280 -300 240 -300 {lab=stage1}
-C {devices/lab_pin.sym} 320 -360 0 0 {name=l20 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 320 -240 0 0 {name=l21 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 240 -300 0 0 {name=l22 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l23 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=mn_load1 L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 320 170 320 140 {lab=stage1}
+N 320 -270 320 -240 {lab=s2}
+N 280 -300 240 -300 {lab=s1}
+C {devices/lab_pin.sym} 320 -360 0 0 {name=l200 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 320 -240 0 0 {name=l201 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 240 -300 0 0 {name=l202 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l203 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=mn_s2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 320 170 320 140 {lab=s2}
 N 320 230 320 260 {lab=vss}
-N 280 200 240 200 {lab=stage1}
-C {devices/lab_pin.sym} 320 140 0 0 {name=l24 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l26 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {gain about 3} 300 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=mp_gain L=0.5 W=4.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 280 200 240 200 {lab=s1}
+C {devices/lab_pin.sym} 320 140 0 0 {name=l204 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 200 0 0 {name=l206 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=mp_r1 L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 620 -330 620 -360 {lab=vgm}
-N 620 -270 620 -240 {lab=stage2}
-N 580 -300 540 -300 {lab=stage1}
-C {devices/lab_pin.sym} 620 -360 0 0 {name=l30 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 620 -240 0 0 {name=l31 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 540 -300 0 0 {name=l32 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l33 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=mn_gain L=0.5 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 620 170 620 140 {lab=stage2}
+N 620 -270 620 -240 {lab=r1}
+N 580 -300 540 -300 {lab=s1}
+C {devices/lab_pin.sym} 620 -360 0 0 {name=l208 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 620 -240 0 0 {name=l209 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 540 -300 0 0 {name=l210 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l211 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=mn_r1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 620 170 620 140 {lab=r1}
 N 620 230 620 260 {lab=vss}
-N 580 200 540 200 {lab=stage1}
-C {devices/lab_pin.sym} 620 140 0 0 {name=l34 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=stage1}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=mp_load2 L=0.5 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 580 200 540 200 {lab=s1}
+C {devices/lab_pin.sym} 620 140 0 0 {name=l212 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l214 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=mp_r2 L=0.5 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 920 -330 920 -360 {lab=vgm}
-N 920 -270 920 -240 {lab=stage2}
-N 880 -300 840 -300 {lab=stage2}
-C {devices/lab_pin.sym} 920 -360 0 0 {name=l40 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 920 -240 0 0 {name=l41 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 840 -300 0 0 {name=l42 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l43 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=mn_load2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 920 170 920 140 {lab=stage2}
+N 920 -270 920 -240 {lab=r2}
+N 880 -300 840 -300 {lab=r1}
+C {devices/lab_pin.sym} 920 -360 0 0 {name=l216 sig_type=std_logic lab=vgm}
+C {devices/lab_pin.sym} 920 -240 0 0 {name=l217 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 840 -300 0 0 {name=l218 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l219 sig_type=std_logic lab=vgm}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=mn_r2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 920 170 920 140 {lab=r2}
 N 920 230 920 260 {lab=vss}
-N 880 200 840 200 {lab=stage2}
-C {devices/lab_pin.sym} 920 140 0 0 {name=l44 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 920 260 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 840 200 0 0 {name=l46 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {gain about 2.6, a lighter
-load than the drive stage's,
-so its trip sits a little off} 900 300 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=mp_drive L=0.5 W=5.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1220 -330 1220 -360 {lab=vgm}
-N 1220 -270 1220 -240 {lab=steer_sp}
-N 1180 -300 1140 -300 {lab=stage2}
-C {devices/lab_pin.sym} 1220 -360 0 0 {name=l50 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 1220 -240 0 0 {name=l51 sig_type=std_logic lab=steer_sp}
-C {devices/lab_pin.sym} 1140 -300 0 0 {name=l52 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l53 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=mn_drive L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 1220 170 1220 140 {lab=steer_sp}
-N 1220 230 1220 260 {lab=vss}
-N 1180 200 1140 200 {lab=stage2}
-C {devices/lab_pin.sym} 1220 140 0 0 {name=l54 sig_type=std_logic lab=steer_sp}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l56 sig_type=std_logic lab=stage2}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=mp_invert L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1520 -330 1520 -360 {lab=vgm}
-N 1520 -270 1520 -240 {lab=steer_sn}
-N 1480 -300 1440 -300 {lab=steer_sp}
-C {devices/lab_pin.sym} 1520 -360 0 0 {name=l60 sig_type=std_logic lab=vgm}
-C {devices/lab_pin.sym} 1520 -240 0 0 {name=l61 sig_type=std_logic lab=steer_sn}
-C {devices/lab_pin.sym} 1440 -300 0 0 {name=l62 sig_type=std_logic lab=steer_sp}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l63 sig_type=std_logic lab=vgm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=mn_invert L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-N 1520 170 1520 140 {lab=steer_sn}
-N 1520 230 1520 260 {lab=vss}
-N 1480 200 1440 200 {lab=steer_sp}
-C {devices/lab_pin.sym} 1520 140 0 0 {name=l64 sig_type=std_logic lab=steer_sn}
-C {devices/lab_pin.sym} 1520 260 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 200 0 0 {name=l66 sig_type=std_logic lab=steer_sp}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l67 sig_type=std_logic lab=vss}
+N 880 200 840 200 {lab=r1}
+C {devices/lab_pin.sym} 920 140 0 0 {name=l220 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 200 0 0 {name=l222 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {quarter-unit NMOS, a third of
+the PMOS: s1 to s2 trips low} 300 300 0 0 0.2 0.2 {layer=8}
+T {quarter unit, then a half-unit NMOS
+under half its PMOS: r2 falls before s2
+rises and the other way round, so one
+side of the bridge always conducts} 600 300 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -600 0 0 {name=mp_tail L=8 W=42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2070 -630 2070 -660 {lab=vdd}
 N 2070 -570 2070 -540 {lab=ptail}
@@ -155,34 +122,34 @@ T {336 um2, Is} 2110 -660 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=mp_sp L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1920 -330 1920 -360 {lab=ptail}
 N 1920 -270 1920 -240 {lab=sp}
-N 1880 -300 1840 -300 {lab=steer_sp}
+N 1880 -300 1840 -300 {lab=r2}
 C {devices/lab_pin.sym} 1920 -360 0 0 {name=l80 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 1920 -240 0 0 {name=l81 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1840 -300 0 0 {name=l82 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1840 -300 0 0 {name=l82 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1920 -300 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=mp_sn L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2220 -330 2220 -360 {lab=ptail}
 N 2220 -270 2220 -240 {lab=sn}
-N 2180 -300 2140 -300 {lab=steer_sn}
+N 2180 -300 2140 -300 {lab=s2}
 C {devices/lab_pin.sym} 2220 -360 0 0 {name=l84 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 2220 -240 0 0 {name=l85 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2140 -300 0 0 {name=l86 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 2140 -300 0 0 {name=l86 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=mn_sp L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1920 170 1920 140 {lab=sp}
 N 1920 230 1920 260 {lab=ntail}
-N 1880 200 1840 200 {lab=steer_sp}
+N 1880 200 1840 200 {lab=r2}
 C {devices/lab_pin.sym} 1920 140 0 0 {name=l90 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1920 260 0 0 {name=l91 sig_type=std_logic lab=ntail}
-C {devices/lab_pin.sym} 1840 200 0 0 {name=l92 sig_type=std_logic lab=steer_sp}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l92 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=mn_sn L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2220 170 2220 140 {lab=sn}
 N 2220 230 2220 260 {lab=ntail}
-N 2180 200 2140 200 {lab=steer_sn}
+N 2180 200 2140 200 {lab=s2}
 C {devices/lab_pin.sym} 2220 140 0 0 {name=l94 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2220 260 0 0 {name=l95 sig_type=std_logic lab=ntail}
-C {devices/lab_pin.sym} 2140 200 0 0 {name=l96 sig_type=std_logic lab=steer_sn}
+C {devices/lab_pin.sym} 2140 200 0 0 {name=l96 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 500 0 0 {name=mn_tail L=8 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 2070 470 2070 440 {lab=ntail}

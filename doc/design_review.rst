@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, and who were given only the requirement and the plan. Each of them worked concrete cases through it and reported only faults they could show. A second round, on the same plan, added the three cases at the end of the table (SR-1 to SR-3). Those were found by reading alone, and nothing was simulated for them. The table keeps the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not covered yet" means that no test in the project exercises the case today, and the case then stands in signoff/pending.
 
-A third round read the first circuit's netlists and ran single-corner simulations of it. Its findings are CR-1 to CR-9 at the end of the table.
+A third round read the first circuit's netlists and ran single-corner simulations of it. Its findings are CR-1 to CR-9. A fourth round reviewed the drawn core (DC-1 to DC-7) and the plan to rebuild it in one step (DC-8 to DC-13), at the end of the table. The rebuilt core is simulated from its schematic until it is drawn again, so the runs named in those rows are schematic runs.
 
 The first circuit departs from the plan in two places, and the table says where. The state capacitance is about 2.1 pF, so tau is near 3 ns rather than 1.5 ns, because lag in the copies and at vs raises the centroid well above 0.041/tau. The integrators are inverting and the copies alternate in sign, so that only one half-size gate hangs on each inverted node.
 
@@ -156,3 +156,68 @@ The first circuit departs from the plan in two places, and the table says where.
      - The leaf cells were generated from a private device list and had no wires.
      - Every leaf cell is drawn in xschem with wires, pins and the reason for each size beside its device, and is the source of its netlist. integrator and chaos_core were drawn last with the circuit unchanged, and the generator and its device lists are gone.
      - xschem netlists every cell in make all. The drawn integrator and chaos_core netlists equal the generated ones line for line, the integrator and core_a benches read the same figures at tt, and LVS of the core layout matches the drawn schematic.
+   * - DC-1
+     - serious
+     - a was 0.41, 0.48 and 0.26 at tt, slow_cold and fast_hot on the drawn core, below the 0.48 at which the ideal core has a bounded attractor, so its orbit was held by the copies' saturation.
+     - The gm servo sets the rail, so gc R1 is 3 within 0.7% over the corners and crossings, and RS is 2.5 segments of the same resistor. The z block reads vs with two full units, so a = 2 gc RS, and core_a reads each weight as the current that a state step sends into z over the integrators' gain. At tt the weights read 0.75 to 0.82, but the units' curvature lifts them to 0.99 at 2 Vu at slow_cold and drops them to 0.48 at fast_hot.
+     - gm_servo, gm_rs_spread, effective_a and weight_spread at the three corners. effective_a and weight_spread stand in signoff/pending.
+   * - DC-2
+     - serious
+     - The sign path took 0.51 to 0.76 tau, a delay that no budget covered.
+     - The sign cell is a full unit with a diode load, a second diode-loaded stage and two inverters into a current bridge, and it reads x above two lead resistors, which lead the capacitor's voltage. It reads 0.41 to 0.59 tau.
+     - sign_delay at the three corners, with tau measured in the same deck. The row stands in signoff/pending.
+   * - DC-3
+     - serious
+     - Only two of the three copies passed the stb inverter and diode, so the weights spread by 43 to 79%.
+     - Every block is an integrating cell into its MIM, a middle cell, and a copy that reads the middle node, and the next block also reads that node, so the three paths are the same devices and every integrator is non-inverting.
+     - weight_spread, copy_linearity and copy_saturation at the three corners. weight_spread and copy_linearity stand in signoff/pending.
+   * - DC-4
+     - serious
+     - Delta spread from 0.89 to 1.20 over 16 mismatch samples, with 2 um2 steering sinks under a 24 um2 tail.
+     - The sign current comes from a bridge of one PMOS tail (336 um2) and one NMOS tail (152 um2) with their bias in the cell, so Delta depends on the two tails alone.
+     - sign_asymmetry_mismatch (16 samples at tt, mean and 3 sigma within 0.98 to 1.02).
+   * - DC-5
+     - serious
+     - The model locked at fast_hot because one copy's saturation was fitted with vs free, and the sign was a first-order pole.
+     - Not mended here. The model bench reads the rebuilt core's benches, but its fit was not redone for the new core.
+     - model and agree benches; model_agreement and fault_model stand in signoff/pending.
+   * - DC-6
+     - moderate
+     - Six of 16 sign_vi mismatch samples failed their -0.95 Is measure, while one sample's deck read Delta 0.991 when rerun alone.
+     - Neither a second operating point nor the harness. The bench placed both 0.95 levels at 0.95 of the mean plateau, which the weaker side never reaches once Delta leaves about 0.9 to 1.1. A deck left by signoff reproduces its sample exactly when ngspice reads the kit's init file. The bench now reads each edge against its own plateau.
+     - sign_vi with 16 samples at tt, where every sample measures.
+   * - DC-7
+     - moderate
+     - A pending figure did not match the run it came from.
+     - Every pending row is written from the run that made it and names it.
+     - signoff/pending.
+   * - DC-8
+     - serious
+     - A middle node that swings as far as the state runs its PMOS out of headroom at fast_hot.
+     - The middle node swings half of the state (a full-unit load). At fast_hot the rail is 0.52 V above vm, and the middle cell's input PMOS still nears triode for a state 2 Vu below vm, so the weights there fall to 0.48 to 0.55.
+     - copy_lin (copy_lin_pct, path_lin_pct) and core_a at the three corners. copy_linearity and weight_spread stand in signoff/pending.
+   * - DC-9
+     - serious
+     - The unit's gm/gds of 27 to 37 gives a leak of 0.027 to 0.037, and the smallest cancel unit at the same L would give -0.06.
+     - A cancel unit of 0.26 of a half unit reads each block's middle node, which swings half of the state, so it cancels about 0.065 of the block's gm.
+     - integrator_leak at the three corners. It is met at tt and slow_cold and stands in signoff/pending for fast_hot.
+   * - DC-10
+     - serious
+     - A middle cell loaded by a resistor to vm pushes its signal current into vm.
+     - The middle cells' loads are units returned to the rails, and each block has a twin (a half unit reading the state into vm) against its copy's current into vs.
+     - core_a (vm_error_pct) and vm_ripple. vm_ripple stands in signoff/pending.
+   * - DC-11
+     - serious
+     - The pole at vs grows with RS, and a lead on z's MIM could oscillate at a second frequency.
+     - RS fell to 2.5 segments, and every MIM has a lead resistor sized against its block's middle pole (z's also against vs). loop_lag compares the loop with ideal integrator chains, so the leads count, and reads the return ratio to 2 GHz above four times the scroll frequency.
+     - loop_lag (lag_tau and loop_hf_db) at the three corners. loop_lag stands in signoff/pending.
+   * - DC-12
+     - serious
+     - Three resistor-loaded stages of gain 3 take 0.73 ns, so a lead tied to the middle pole leaves 0.24 to 0.49 tau.
+     - Two resistors in series with x's MIM, with the copy and middle cell on the tap and the sign on the top, as DC-2 says. The residual is 0.41 to 0.59 tau.
+     - sign_delay at the three corners.
+   * - DC-13
+     - serious
+     - A servo drive of 50 to 80 mV against a trip sigma of about 6 mV would spread gc by 10% at one sigma.
+     - The servo drives a pair of half units about 92 mV either side of their trip, so the even-order term cancels, with L = 2 um references. Over 16 samples gc R1 still spreads by 10.3% at 3 sigma, since the two sense pairs' trips and the references' ratios each add about 2 to 3% at one sigma.
+     - gm_servo_mismatch (16 samples at tt). The row stands in signoff/pending.

@@ -772,3 +772,19 @@ The delay is 0.09, 0.13 and 0.08 tau worse than on vgm at tt, slow_cold and fast
 ### Failed measures in the sign_vi mismatch run
 
 `signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 16 -j 2` on the old cell failed five samples (1, 4 and 10 on x_lower, 15 and 16 on x_upper). Those samples have Delta of 1.109, 1.123, 1.137, 0.775 and 0.895. The bench put both 0.95 levels at 0.95 of the mean of the two plateaus, so once Delta leaves about 0.9 to 1.1 the weaker side never reaches its level and the measure finds nothing. It is neither a second operating point nor the harness. The deck left in a sample's folder reproduces its run exactly (sample 14, Delta 0.910, sample 1, Delta 1.109 and the failed measure) when ngspice reads the kit's init file with ngbehavior=hsa. Run without it, as a plain `ngspice -b run.sp` in a copy of the folder, the same deck gives Delta 1.036 and 0.987, since the models then read nf and the mismatch parameters differently. The bench now reads each edge against its own side's plateau, and all 16 samples of the new cell measure.
+
+### The inverter chain into the bridge
+
+With the diode-loaded chain and the local rail both rejected, the chain was put back to the inverters of the earlier cell (the full unit, now two fingers, then s2 and r1 from s1 and r2 from r1), and they drive the bridge: r2 the two switches of sp and s2 the two of sn. The bridge and its bias are kept, so Delta still depends on the two tails alone. An inverter draws current only near its trip, so the chain's current on vgm falls away from the trip instead of growing, as it did in the earlier cell, and the switches' small gates load the chain less than the earlier steering pair.
+
+With `signoff sim signoff/driftchaos.toml sign_vi sign_delay loop_lag --corner tt,slow_cold,fast_hot -j 5 --samples 0` (schematic):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sign_delay, tau | 0.421 | 0.372 | 0.474 |
+| edge_mv | 1.37 | 0.91 | 2.49 |
+| delta | 1.0011 | 0.9986 | 1.0046 |
+| trip_mv | 0.98 | 0.47 | 2.10 |
+| loop lag at the upper and lower equilibrium, tau | 0.089, 0.040 | 0.001, -0.160 | 0.126, 0.212 |
+
+The two equilibria are back near the earlier cell's figures, and the delay is shorter than with the diode-loaded chain. This cell is adopted. sign_delay still misses its 0.15 tau.
