@@ -13,9 +13,12 @@ xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
 * The core is the rail's load. Its states sit at vm and its vm return goes
 * into a copy, so that its many DC solutions leave the replica's vm alone.
-xcore vdd 0 vgm nref pref rb core_vm core_vs core_vm core_vm core_vm chaos_core
+* Its x sits one Vu above vm, so that its own sign cell is not at its trip,
+* where every point of the sweep would need gmin stepping.
+xcore vdd 0 vgm nref pref rb core_vm core_vs core_vm core_vm core_x chaos_core
 ecore core_vm_source 0 vm 0 1
 vcore core_vm_source core_vm 0
+bcore_x core_x 0 v=v(vm)+0.1
 
 * x at vm plus the sweep, behind a source resistance
 vsweep sweep 0 dc 0
@@ -32,10 +35,11 @@ visp sp out_hold 0
 .control
 set num_threads=1
 
-dc vsweep -100m 100m 0.1m
-let xrel = v(x) - v(vm)
+* Plateaus from a coarse sweep over +-100 mV, edges and trip from a fine one
+* over +-12 mV. Every point of a DC sweep of this deck needs gmin stepping
+* under the kit's ngbehavior, so the two sweeps keep the run short.
+dc vsweep -100m 100m 2m
 let isn = i(visn)
-let isp = i(visp)
 let points = length(isn)
 let first = isn[0]
 let last = isn[points - 1]
@@ -48,6 +52,15 @@ end
 
 let high = vecmax(isn)
 let low = vecmin(isn)
+set high = "$&high"
+set low = "$&low"
+
+dc vsweep -12m 12m 0.05m
+let xrel = v(x) - v(vm)
+let isn = i(visn)
+let isp = i(visp)
+let high = $high
+let low = $low
 let swing = (high - low)/2
 let is_ua = 1e6*swing
 let delta = high/(-low)

@@ -14,8 +14,8 @@ END = "<!-- results: end -->"
 
 # Benches that run no ngspice deck of their own
 COMMAND_SOURCES = {
-    "model": "model, fitted from the extracted core",
-    "agree": "model against the extracted core",
+    "model": "model, fitted from {core}",
+    "agree": "model against {core}",
     "logic": "RTL (Icarus, and the model in Verilator)",
     "flow": "OpenROAD flow",
 }
@@ -53,7 +53,8 @@ def deck_text(path, seen=None):
 
 def source_of(bench_name, benches, drawn):
     if bench_name in COMMAND_SOURCES:
-        return COMMAND_SOURCES[bench_name]
+        core = "the extracted core" if "chaos_core" in drawn else "the core's schematic"
+        return COMMAND_SOURCES[bench_name].format(core=core)
     bench = benches.get(bench_name)
     if bench is None or "deck" not in bench:
         return "not built"

@@ -1,6 +1,6 @@
 # driftchaos
 
-driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Three gm-C integrators and one CMOS inverter realise the jerk system -X''' = a(X'' + X' + X - sgn X), a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block delivers the raw bit with its valid strobe and a health alarm. The analog core never switches, and nothing in it is trimmed.
+driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Three gm-C integrators and a sign cell realise the jerk system -X''' = a(X'' + X' + X - sgn X), a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block delivers the raw bit with its valid strobe and a health alarm. The analog core never switches, and nothing in it is trimmed.
 
 ```
             +-------------------------------------------------+
@@ -10,12 +10,12 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
   EN ------>| bias_cgm: beta multiplier on res_high_po R_B    |--- nbias, pbias ----+
             +-------------------------------------------------+                    |
             +-------------------------------------------------+                    |
-            | vm_replica: replica unit, rail loop, vm decap    |--- vgm, vm ------+ |
+            | vm_replica: gm servo, rail, replica and decap    |--- vgm, vm ------+ |
             +-------------------------------------------------+                  | |
             +--------------------------- chaos_core ----------------------+     | |
-            |  vs -> [int z] -> z -> [int y] -> y -> [int x] -> x          |<----+-+
-            |   ^        copies of z, y, x and the sign current -> vs       |
-            |   +-- RS --+   twins of the same currents -> vm             |
+            |  vs -> [z block] -> mz -> [y block] -> my -> [x block] -> x  |<----+-+
+            |   ^    copies from mz, my, mx and the sign current -> vs     |
+            |   +-- RS --+   twins from z, y, x and the sign -> vm         |
             +-------------------------------------------|------------------+
   CLK ----------------------------> sa_comp (clock buffer, StrongARM, SR latch) <- x, vm -> RAW
   RST_N, EN, RAW --> trng_ctrl (enable synchroniser, warm-up, health tests, bit register) --> BIT, BIT_VALID, ALARM
@@ -23,22 +23,24 @@ driftchaos is a continuous-time chaotic entropy source for SKY130 at 1.8 V. Thre
 
 ## How it works
 
-Every integrator is an LVT inverter (the unit) on the regulated rail vgm, charging a grounded MIM capacitor. The units are inverting, so the states alternate in sign along the chain, and the copies that feed the summing node vs are taken from the state or from its inverse (stb, made by a half-size inverter into a diode of equal size) so that the loop realises the jerk equation. Every current that enters vs has an equal and opposite twin that enters vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier. RS is three segments of the same res_high_po as the bias resistor R_B, which has eight, so a = gc RS is set by a ratio of two resistors. This complementary current return is the technique that sets the design apart.
+Each of the three states is held by an integrator block. Its integrating cell, two LVT inverter units on the regulated rail vgm, charges a grounded MIM capacitor through a pair of lead resistors. A middle cell, a half unit into a diode-connected full unit, turns the state into half of its inverse on the block's middle node, and that node feeds both the next block's integrating cell and the block's copy into the summing node vs. So every block is non-inverting, the three states reach vs through the same devices, and the z block integrates vs itself. A twin of each copy (a half unit reading the state) returns the opposite current into vm, and the sign cell sends -Is sgn x into vs and its twin into vm. The current in RS returns to vm and meets the twins there, so vm needs no buffer amplifier.
 
-chaos_core is drawn in Magic by layout/chaos_core.tcl (`make layout`). RS and R_B share one resistor array with a dummy at each end, each state cap is four 16 um MIM units in a common-centroid array ringed by dummies, and the units of each integrator are mirrored about the integrating unit. The core measures 154.8 x 151.6 um. Every bench that loads chaos_core, the chaos bench among them, simulates the netlist that signoff extracts from that layout (capacitance only), and signoff/chaos_core.toml checks its DRC, LVS and one row of its own. The other blocks are simulated from their schematics.
-
-![Layout of chaos_core](doc/plots/chaos_core_layout.png)
-
-| State | Integrator input | Copy into vs | Twin into vm |
+| State | Integrating cell reads | Copy into vs | Twin into vm |
 |---|---|---|---|
-| z | vs | +gc z, from zb | -gc z, from z |
-| y | z | -gc y, from y | +gc y, from yb |
-| x | y | +gc x, from xb | -gc x, from x |
+| z | vs | +gc z, from z's middle node | -gc z, from z |
+| y | z's middle node | +gc y, from y's middle node | -gc y, from y |
+| x | y's middle node | +gc x, from x's middle node | -gc x, from x |
 | sign | x | -Is sgn x | +Is sgn x |
 
-With C dz/dt = -gm vs, C dy/dt = -gm z and C dx/dt = -gm y, the node x obeys the jerk equation with tau = C/gm, a = gc RS and Vu = Is/gc. The comparator compares x with vm.
+With C dz/dt = -2 gc (vs - vm), C dy/dt = 2 gc z and C dx/dt = 2 gc y, the node x obeys the jerk equation with tau = C/(2 gc), a = 2 gc RS and Vu = Is/gc. The lead resistors put a zero at R C into each state, against the pole of its middle node (and, on z, of vs). The sign cell reads x above both of x's lead resistors, so it sees the state a little early. The comparator compares x with vm.
 
-vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_high_po segments, whose unit current times one RS segment holds within 1.2% of its tt value at the three corners (`signoff sim signoff/driftchaos.toml vu_ref`, schematic) and at six more corners and crossings run with the same deck outside signoff. It sets the sign current, so that Vu = Is/gc no longer grows with the bias current at fast_hot, where the core had locked onto one scroll before.
+vm_replica sets vgm with a gm servo. A pair of half units held about 92 mV either side of their trip by a res_high_po string must deliver three times the string's current, so gc R1 holds within 0.7% at every corner and crossing, and RS (2.5 segments of the same resistor) gives a = 2 gc RS whatever the process. vm is the trip of a full unit beside the servo, decoupled by a MIM. The sign cell is the full unit on vgm followed by an inverter chain that steers a current bridge, one PMOS and one NMOS tail mirrored from vu_ref, so Delta depends on the two tails alone.
+
+vu_ref is a current-mode bandgap reference on the kit's vertical PNP and res_high_po segments, whose unit current times one RS segment holds within 1.2% of its tt value at the three corners (`signoff sim signoff/driftchaos.toml vu_ref`, schematic). It sets the sign current, so that Vu = Is/gc follows gc and not the bias current.
+
+The layout in layout/chaos_core.tcl (`make layout`) is still that of the previous core, and it has not been redrawn for the rebuilt one. Until it is, every bench simulates chaos_core from its schematic, and signoff/chaos_core.toml's LVS of that layout against the new schematic stands in signoff/pending.
+
+![Layout of the previous chaos_core](doc/plots/chaos_core_layout.png)
 
 ## Pins
 

@@ -1,6 +1,6 @@
 # driftchaos datasheet
 
-driftchaos is a raw entropy source for SKY130 at 1.8 V. A continuous-time jerk oscillator, -X''' = a(X'' + X' + X - sgn X), runs chaotically in three gm-C integrators and one CMOS inverter, a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block hands out the raw bit with a valid strobe and a health alarm. It runs from -20 to 85 C and 1.71 to 1.89 V with no trim. The analog core never switches.
+driftchaos is a raw entropy source for SKY130 at 1.8 V. A continuous-time jerk oscillator, -X''' = a(X'' + X' + X - sgn X), runs in three gm-C integrators and a sign cell, a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block hands out the raw bit with a valid strobe and a health alarm. It runs from -20 to 85 C and 1.71 to 1.89 V with no trim. The analog core never switches.
 
 The bits are raw. They carry the bias and correlation of the physical source, and a conditioner must follow before they are used as keys.
 
@@ -9,16 +9,16 @@ The bits are raw. They carry the bias and correlation of the physical source, an
 ```
   EN --> vu_ref (bandgap sign current) ----------- nref, pref --+
   EN --> bias_cgm (beta multiplier on R_B) -- nbias, pbias --+  |
-         vm_replica (replica unit, rail loop, vm) -- vgm, vm |  |
+         vm_replica (gm servo, rail, vm) ---------- vgm, vm |  |
                                                   |          |  |
-         chaos_core: vs -> [int z] -> [int y] -> [int x] -> x, vm
-                     copies of z, y, x and the sign current return to vs through RS,
-                     their twins to vm
+         chaos_core: vs -> [z block] -> [y block] -> [x block] -> x, vm
+                     copies of z, y, x (through each block's middle cell) and the
+                     sign current return to vs through RS, their twins to vm
   CLK --> sa_comp (StrongARM, SR latch) <-- x, vm  --> RAW
   RST_N, EN, RAW --> trng_ctrl with trng_health --> BIT, BIT_VALID, ALARM
 ```
 
-How each block works is in the README. The jerk parameters are a = gc RS (a ratio of two res_high_po arrays), tau = C/gm and Vu = Is/gc (about 100 mV), and the bit is the sign of X - vm.
+How each block works is in the README. The jerk parameters are a = 2 gc RS (gc set by a servo against a res_high_po string, RS a count of the same segments), tau = C/(2 gc) and Vu = Is/gc (about 110 mV), and the bit is the sign of X - vm.
 
 ## Pins
 
@@ -61,7 +61,7 @@ Mismatch rows run 16 fixed-seed samples at tt.
 
 ## Results
 
-Every row of the specification and of the project's own budgets is below, at each corner, with its source. "chaos_core extracted" means that the core was simulated from its Magic layout with capacitance extracted, and the other blocks from their schematics. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
+Every row of the specification and of the project's own budgets is below, at each corner, with its source. The rebuilt core has not been drawn yet, so every block, chaos_core among them, is simulated from its schematic. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
 
 <!-- results: begin -->
 Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 475c429 (2026-12-24, `make test`, 1686 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.

@@ -690,7 +690,7 @@ The noise bench's weights now all read vs falling with each state (0.77, 0.77 an
 
 ## Copies behind the middle cells
 
-In the first cut of the rebuilt core each copy was a half unit reading its state straight into vs, and the z block read vs through a middle cell of its own. core_a (`signoff sim signoff/driftchaos.toml core_a --corner tt`, schematic, rail loop before the servo) read the weights at +1 Vu 20% above those at -1 Vu (a_z 0.87 against 0.72). Two causes showed in the operating points. The copy's gm rises by 9% from -1 Vu to +1 Vu, because the unit's NMOS has more transconductance factor than its PMOS at this rail. And vs swings with the copies' sum, so the copy that carries more current also sees its drain pulled toward its own rail, where its output conductance grows (the PMOS copy read 13 uS at vs 80 mV above vm, against 4 uS for the NMOS on the other side).
+In the first cut of the rebuilt core each copy was a half unit reading its state straight into vs, and the z block read vs through a middle cell of its own. core_a (`signoff sim signoff/driftchaos.toml core_a --corner tt`, schematic, rail loop before the servo) read the weights at +1 Vu 20% above those at -1 Vu (a_z 0.87 against 0.72). Two causes showed in the operating points. The copy's gm rises by 9% from -1 Vu to +1 Vu, because the unit's NMOS has more transconductance factor than its PMOS at this rail. And vs swings with the copies' sum, so the copy that carries more current also sees its drain pulled toward its own rail, where its output conductance grows (in a scratch operating point at tt, the PMOS copy read 13 uS at vs 80 mV above vm, against 4 uS for the NMOS on the other side).
 
 So each block now copies its state through its middle cell: the copy is a full unit reading the middle node into vs, and the twin a half unit reading the state into vm. The copy and the next block's input then share one middle cell, and every state reaches vs through the same devices. vs now rises with u, so the z block reads vs straight, the sign circuit's sn output goes into vs, and the vs middle cell is gone. The z block's two full units give 4 gc from vs, so a = 2 gc RS, and RS falls to 2.5 segments, which halves the swing of vs and the share of the copies' output conductance in it.
 
@@ -788,3 +788,7 @@ With `signoff sim signoff/driftchaos.toml sign_vi sign_delay loop_lag --corner t
 | loop lag at the upper and lower equilibrium, tau | 0.089, 0.040 | 0.001, -0.160 | 0.126, 0.212 |
 
 The two equilibria are back near the earlier cell's figures, and the delay is shorter than with the diode-loaded chain. This cell is adopted. sign_delay still misses its 0.15 tau.
+
+## Run time of the sign_vi bench
+
+Under the kit's ngbehavior (hsa), which signoff's runs read from the kit's init file, every point of the sign_vi bench's DC sweep needed dynamic gmin stepping (1959 of 2001 points at tt), with or without the core as the rail's load, so one corner took about 4 minutes and the 16 mismatch samples about an hour of CPU. Raising itl2 to 200 did not help. The bench now reads the plateaus from a sweep of +-100 mV in 2 mV steps and the edges and trip from one of +-12 mV in 0.05 mV steps, which takes about one minute and reads the same figures at tt (edge 1.376 against 1.374 mV, trip 0.985 against 0.983 mV, Delta 1.0011, `signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 0`).
