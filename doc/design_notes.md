@@ -792,3 +792,32 @@ The two equilibria are back near the earlier cell's figures, and the delay is sh
 ## Run time of the sign_vi bench
 
 Under the kit's ngbehavior (hsa), which signoff's runs read from the kit's init file, every point of the sign_vi bench's DC sweep needed dynamic gmin stepping (1959 of 2001 points at tt), with or without the core as the rail's load, so one corner took about 4 minutes and the 16 mismatch samples about an hour of CPU. Raising itl2 to 200 did not help. The bench now reads the plateaus from a sweep of +-100 mV in 2 mV steps and the edges and trip from one of +-12 mV in 0.05 mV steps, which takes about one minute and reads the same figures at tt (edge 1.376 against 1.374 mV, trip 0.985 against 0.983 mV, Delta 1.0011, `signoff sim signoff/driftchaos.toml sign_vi --corner tt --samples 0`).
+
+## Whole circuit on the rebuilt core
+
+The figures here are from `signoff run signoff/driftchaos.toml` on commit 42ca990 (the schematic of every block), unless a line names a scratch run. Scratch transients were core-alone decks of 8 us (bias, vu_ref, vm_replica and chaos_core, a 30 uA kick into x), read by the same line share and centroid as the chaos bench, run by plain ngspice without the kit's init file, so their nf devices differ slightly from signoff's runs. They only ranked variants.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| line_pct | 2.98 | 26.3 | 1.18 |
+| centroid_mhz | 56.2 | 1046 | 98.3 |
+| ones_fraction | 0.085 | 0 | 0.040 |
+| startup_crossings | 30 | 1 | 62 |
+| bits_ok | 195 | 0 | 124 |
+| power_mw | 1.88 | | |
+| vm_ripple_mv | 39.2 | 0.0001 | 54.0 |
+
+At slow_cold the core settles on its lower equilibrium. In the normalised core, with the sign saturated near an equilibrium, the state equation is s^3 + a s^2 + a s + a = 0, which is stable for a above 1, and a lead L (in tau) at vs lowers that threshold to 1/((1 + L)^2 - L a), about 0.85 for L = 0.15. loop_lag reads 0.16 tau of lead at the lower equilibrium at slow_cold, and the weights near it are 0.84 to 0.86, so that equilibrium is stable. At tt and fast_hot the orbit keeps to the lower scroll most of the time and circles it near the scroll frequency, so the centroid is 56 and 98 MHz and the ones fraction 0.085 and 0.04. The lower scroll's weights fall faster away from vm than the upper's (core_a), and vm moves with the states by 39 and 54 mV, which shifts the sign's trip against the states.
+
+Attempts, all scratch transients unless named:
+
+- Leads. With every lead resistor at half its value, slow_cold ran (line 6.4%, centroid 40.8 MHz, ones 0.64, with the earlier sign cell), but fast_hot circled at 91 MHz; at a quarter, every corner ran a rail-to-rail cycle near 93 MHz. The lag of the middle poles follows gate over MIM capacitance, while a lead follows gc times a res_high_po segment, which the servo holds, so no lead size holds both slow_cold and fast_hot. loop_lag reads 0.089, 0.0015 and 0.212 tau with the drawn leads.
+- RS of 2.33 and 2.2 segments with the inverter-chain sign cell: tt read centroids of 49.5 and 50.0 MHz and ones fractions of 0.29 and 0.19, fast_hot kept to the lower scroll, and slow_cold parked at 2.33 segments. RS stays at 2.5 segments.
+- Twins at 0.9 of a half unit brought the signal current into vm from 17% to 5.7% of that into vs at tt (core_a), but left it at 20% at fast_hot, raised every weight by about 8% at tt, and left the peak-to-peak of vm near 37 mV at tt with RS at 2.33 segments (tt: centroid 50.2 MHz, ones 0.31). Not adopted.
+- The diode-loaded sign chain made the lower equilibrium stable at tt (chaos bench at tt on commit 42ca990's parent with that cell: line 34.7%, no crossings, power 2.04 mW), which the inverter chain undid (Fast sign path).
+
+What is left is in the normalised equation's terms an a that differs between the two scrolls and with the distance from vm (0.48 to 1.02 over the corners), a lead at slow_cold and a lag at fast_hot of 0.16 and 0.21 tau, and an offset that moves with the states through vm. Each needs a change to the units or the rail rather than to RS or the leads: units whose gm holds over +-2 Vu at both ends of the process (more overdrive at fast_hot, less moderate inversion at slow_cold), middle nodes with less gate capacitance per gc so that their poles shrink against tau, and twins that track the copies' current at vm.
+
+### CPU time
+
+The spec group of that run took 2837 s of wall time on 8 cores, and its runs together about 305 CPU minutes (the sum over run folders of the time from deck to last output). The longest were rail_starts (15 to 17 minutes a corner), the model bench (14 to 15 minutes a corner, which runs every block bench once more), agree (8 to 12 minutes) and each chaos run (4 to 5 minutes, 19 of them). The sign_vi bench took about 4 minutes a run in it, and takes about one minute since its sweep was shortened (Run time of the sign_vi bench).
