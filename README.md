@@ -59,62 +59,69 @@ The layout in layout/chaos_core.tcl (`make layout`) is still that of the previou
 The table below holds every row of the specification and of the project's own budgets at each corner, with its source, and doc/datasheet.md holds the same table with the rest of the datasheet. Both are written by tools/results_table.py from the values of the runs that it names. A row that is missed stands in signoff/pending with its reason. The design notes give the detail of the model, agree, logic and flow benches, and doc/noise.md that of the noise estimate.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 475c429 (2026-12-24, `make test`, 1686 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 36ce12f (2026-12-25, `make test` with an empty HOME, 2363 s of spec and 42 minutes in all on 8 cores, 246 CPU minutes, verdict SIGNOFF OPEN), every block from its schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| spectral_line | at most 10 % | 5.546 | 5.552 | 10.37 | chaos_core extracted, the rest schematic | missed, pending |
-| centroid | 15 to 45 MHz | 20.48 | 16.92 | 18.09 | chaos_core extracted, the rest schematic | met |
-| ones_fraction | 0.38 to 0.62 | 0.405 | 0.5 | 0.51 | chaos_core extracted, the rest schematic | met |
-| ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
-| startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
-| lag1_autocorrelation | at most 0.2 | 0.07151 | 0.08994 | 0.01889 | model, fitted from the extracted core | met |
-| power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 2.988 | 17.32 | 154 | model against the extracted core | missed, pending |
-| min_entropy | at least 0.95 | 0.361 | 0.6566 | 0.02705 | model, fitted from the extracted core | missed (stretch) |
-| lag1_autocorrelation_20mhz | at most 0.2 | 0.08857 | 0.319 | 0.01906 | model, fitted from the extracted core | missed (stretch) |
-| function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
-| function | at least 190 | 198 | 198 | 195 | chaos_core extracted, the rest schematic | met |
-| bias_startup | at most 500 ns | 47.45 | 57.95 | 40.5 | chaos_core extracted, the rest schematic | met |
-| vm_startup | at most 500 ns | 138.7 | 172 | 146.7 | chaos_core extracted, the rest schematic | met |
-| rail_stability | at least 60 deg | 74.54 | 80.44 | 77.14 | chaos_core extracted, the rest schematic | met |
+| spectral_line | at most 10 % | 2.976 | 26.27 | 1.179 | schematic | missed, pending |
+| centroid | 15 to 45 MHz | 56.18 | 1046 | 98.3 | schematic | missed, pending |
+| ones_fraction | 0.38 to 0.62 | 0.085 | 0 | 0.03968 | schematic | missed, pending |
+| ones_fraction_mismatch | 0.38 to 0.62 | 0 to 0.895 (3 of 16 in band) |  |  | schematic | missed, pending |
+| startup_crossings | at least 10 | 30 | 1 | 62 | schematic | missed, pending |
+| lag1_autocorrelation | at most 0.2 |  |  |  | model, fitted from the core's schematic | not measured, pending |
+| power | at most 2 mW | 1.882 |  |  | schematic | met |
+| model_agreement | at most 15 % |  |  |  | model against the core's schematic | not measured, pending |
+| min_entropy | at least 0.95 |  |  |  | model, fitted from the core's schematic | not measured (stretch) |
+| lag1_autocorrelation_20mhz | at most 0.2 |  |  |  | model, fitted from the core's schematic | not measured (stretch) |
+| function_typical | at least 190 | 195 |  |  | schematic | met |
+| function | at least 190 | 195 | 0 | 124 | schematic | missed, pending |
+| bias_startup | at most 500 ns | 141.5 | 188.2 | 107.8 | schematic | met |
+| vm_startup | at most 500 ns | 256.2 | 319.5 | 185.6 | schematic | met |
+| rail_stability | at least 60 deg | 105.6 | 105.5 | 109.8 | schematic | met |
 | logic_bench | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | logic_reset | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow | met |
 | flow_setup_slack | at least 0 ns | 27.43 |  |  | OpenROAD flow | met |
 | flow_hold_slack | at least 0 ns | 0.171 |  |  | OpenROAD flow | met |
-| integrator_tau | 1.2 to 2.1 ns | 3.166 | 4.638 | 2.484 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| integrator_dc_gain | at least 100 | 34.84 | 39.12 | 26.18 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| integrator_linearity | at most 20 % | 4.791 | 20.12 | 7.729 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| effective_a | 0.744 to 0.82 | 0.4108 | 0.4759 | 0.2559 | chaos_core extracted, the rest schematic | missed, pending |
-| sign_transition | at most 5 mV | 1.16 | 0.6273 | 2.426 | sign_vi schematic beside chaos_core extracted | met |
-| sign_asymmetry | 0.98 to 1.02 | 0.9978 | 0.9887 | 0.9936 | sign_vi schematic beside chaos_core extracted | met |
-| sign_trip | -4 to 4 mV | -0.417 | -0.505 | -0.4265 | sign_vi schematic beside chaos_core extracted | met |
+| integrator_tau | 1.2 to 2.1 ns | 1.528 | 1.876 | 1.237 | schematic | met |
+| integrator_leak | -0.01 to 0.01 | -0.001455 | -0.005046 | 0.02005 | schematic | missed, pending |
+| integrator_linearity | at most 20 % | 4.114 | 7.551 | 12.14 | schematic | met |
+| effective_a | 0.744 to 0.82 | 0.8263 | 1.022 | 0.486 | schematic | missed, pending |
+| sign_transition | at most 5 mV | 1.376 | 0.8904 | 2.447 | schematic | met |
+| sign_asymmetry | 0.98 to 1.02 | 1.001 | 0.9986 | 1.005 | schematic | met |
+| sign_asymmetry_mismatch | 0.98 to 1.02 | 0.984 to 1.019 (3sigma of 16 samples) |  |  | schematic | met |
+| sign_trip | -4 to 4 mV | 0.9852 | 0.4672 | 2.1 | schematic | met |
+| sign_delay | at most 0.15 | 0.4211 | 0.3715 | 0.4745 | schematic | missed, pending |
 | comparator_kick | at most 2 mV | 0.05779 | 0.08244 | 0.0249 | schematic | met |
 | comparator_resolution | at least 1 | 1 | 1 | 1 | schematic | met |
 | comparator_delay | at most 20 ns | 2.259 | 3.168 | 1.763 | schematic | met |
-| vm_ripple | at most 5 mV | 19.31 | 26.61 | 25.24 | chaos_core extracted, the rest schematic | missed, pending |
-| rail_start_lock | at most 0 | 0 | 8 | 0 | chaos_core extracted, the rest schematic | missed, pending |
-| rail_sense | at most 3 % | 8.98 | 27.86 | 2.601 | chaos_core extracted, the rest schematic | missed, pending |
-| weight_spread | at most 3 % | 43.04 | 46.39 | 78.78 | chaos_core extracted, the rest schematic | missed, pending |
-| vu | 90 to 110 mV | 101 | 112.6 | 97.81 | chaos_core extracted, the rest schematic | missed, pending |
-| copy_linearity | at most 10 % | 19.09 | 47.71 | 50.81 | integrator schematic beside chaos_core extracted | missed, pending |
-| gm_rs_spread | 0.557 to 0.6156 | 0.5863 | 0.4873 | 0.6066 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| loop_lag | at most 0.1 | 0.09196 | 0.05244 | 0.1535 | sign_vi schematic beside chaos_core extracted | missed, pending |
-| ic_current_limit | at most 4 | 18.01 | 20.85 | 14.3 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| enable_toggle | at most 0 |  | 0 | 0 | chaos_core extracted, the rest schematic | met |
+| vm_ripple | at most 5 mV | 39.24 | 0.0001324 | 53.99 | schematic | missed, pending |
+| rail_start_lock | at most 0 | 0 | 8 | 0 | schematic | missed, pending |
+| rail_sense | at most 3 % | 0.1185 | 0.1859 | 0.1517 | schematic | met |
+| weight_spread | at most 3 % | 9.494 | 21.2 | 43.43 | schematic | missed, pending |
+| vu | 90 to 110 mV | 113.6 | 111.9 | 118 | schematic | missed, pending |
+| copy_linearity | at most 10 % | 6.403 | 33.57 | 28.69 | schematic | missed, pending |
+| copy_saturation | at least 0.76 | 0.9842 | 1.191 | 0.742 | schematic | missed, pending |
+| gm_rs_spread | 0.4576 to 0.5058 | 0.4818 | 0.4808 | 0.4754 | schematic | met |
+| loop_lag | at most 0.1 | 0.08928 | 0.001487 | 0.2115 | schematic | missed, pending |
+| ic_current_limit | at most 4 | 37.08 | 46.15 | 28.35 | schematic | missed, pending |
+| enable_toggle | at most 0 |  |  |  | schematic | not measured, pending |
 | vu_ref_ir | 6.444 to 6.842 mV | 6.643 | 6.686 | 6.582 | schematic | met |
 | vu_ref_ir_n | 6.722 to 7.137 mV | 6.929 | 6.905 | 6.909 | schematic | met |
 | vu_ref_supply | at most 60 uA | 44.93 | 40.39 | 49.55 | schematic | met |
 | vu_ref_startup | at most 200 ns | 85.8 | 89.75 | 93.16 | schematic | met |
 | vu_ref_stability | at least 60 deg | 75.73 | 72.48 | 79.69 | schematic | met |
-| summing_node_offset | -2 to 2 mV | -21.24 to 12.7 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
-| summing_node_offset_nominal | -2 to 2 mV | -1.894 | -1.559 | -1.536 | integrator schematic beside chaos_core extracted | met |
-| unit_trip_offset | -4 to 4 mV | -12.72 to 12.93 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
-| unit_trip_offset_nominal | -4 to 4 mV | 1.321e-11 | 1.454e-11 | -4.108e-12 | integrator schematic beside chaos_core extracted | met |
+| summing_node_offset | -2 to 2 mV | -24.46 to 29.04 (3sigma of 16 samples) |  |  | schematic | missed, pending |
+| summing_node_offset_nominal | -2 to 2 mV | 3.179e-06 | -0.4174 | 0.4971 | schematic | met |
+| unit_trip_offset | -4 to 4 mV | -8.94 to 11.39 (3sigma of 16 samples) |  |  | schematic | missed, pending |
+| unit_trip_offset_nominal | -4 to 4 mV | 0.8806 | 1.182 | 0.3584 | schematic | met |
+| gm_servo | 2.936 to 3.098 | 3.019 | 3.001 | 3.02 | schematic | met |
+| gm_servo_mismatch | 2.927 to 3.108 | 2.711 to 3.35 (3sigma of 16 samples) |  |  | schematic | missed, pending |
 <!-- results: end -->
 
-The model's lag-1 row is met at fast_hot only because the fitted model locks on one scroll there (ones fraction 0.019), so its bits barely change and their autocorrelation is small. The bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a core parked on one scroll reads 0. The attractor and spectrum of x at tt below come from `make plots` (chaos bench, tt, the 3 to 23 us window, chaos_core extracted).
+A row marked not measured gave no value at one corner (the model and agree benches and enable_toggle at slow_cold, where the core is parked), and signoff then keeps no value of that row. Its figures at the other corners are in signoff/pending.
+
+The rebuilt core meets its gm, tau and sign rows, but its orbit keeps to the lower scroll at tt and fast_hot and settles on an equilibrium at slow_cold, so the chaos rows miss; the design notes (Whole circuit on the rebuilt core) give the causes and the attempts. The model's lag-1 figures are small at tt and fast_hot only because the fitted model keeps to one scroll there. A bit counts in function only while X keeps crossing vm (at least 10 times each way in the window), so a parked core reads 0. The attractor and spectrum of x below are of the previous, extracted core (`make plots`), and have not been redrawn for the rebuilt one.
 
 ![Attractor of x at tt](doc/plots/chaos_attractor.png)
 ![Spectrum of x at tt](doc/plots/chaos_spectrum.png)
@@ -127,7 +134,7 @@ The project needs the tools of the machine image: ngspice 45, xschem, Icarus Ver
 
     make chaos-typical
 
-This builds the netlists and the logic, then simulates the whole circuit (the chaos bench) for 23.3 us at tt. That is one ngspice run of about 3 minutes of CPU on one thread, and it prints nothing until it ends. It then prints the figures of the run and writes the attractor and spectrum plots to build/plots. A figure that misses its row is still printed and plotted, and the target then fails. `make plots` does the same run and also copies the two plots into doc/plots, where this README shows them.
+This builds the netlists and the logic, then simulates the whole circuit (the chaos bench) for 23.3 us at tt. That is one ngspice run of about 4 to 5 minutes of CPU on one thread, and it prints nothing until it ends. It then prints the figures of the run and writes the attractor and spectrum plots to build/plots. A figure that misses its row is still printed and plotted, and the target then fails. `make plots` does the same run and also copies the two plots into doc/plots, where this README shows them.
 
 ### One bench at one corner
 
@@ -158,7 +165,7 @@ Every row holds at all three corners of the specification, unless the row names 
 
     make test
 
-This installs the Python packages into build/venv when they are missing, builds everything from source, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. The Python tests alone take about 10 seconds (`build/venv/bin/python -m pytest -q tests`). The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending.
+This installs the Python packages into build/venv when they are missing, builds everything from source, runs the Python and logic tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending. The Python tests alone take about 20 seconds (`build/venv/bin/python -m pytest -q tests`). The clean-clone run of `.ci/run` on commit 36ce12f took 42 minutes on 8 cores and 246 CPU minutes (user and system time of the whole run), over the 30 minutes and about 150 CPU minutes that CI aims at. Its longest bench was rail_starts, about 17 minutes of one thread at fast_hot and 16 at tt, then the model bench at 12 to 13 minutes a corner. The last line of `signoff run` decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending.
 
 ## Layout of the repository
 

@@ -64,64 +64,71 @@ Mismatch rows run 16 fixed-seed samples at tt.
 Every row of the specification and of the project's own budgets is below, at each corner, with its source. The rebuilt core has not been drawn yet, so every block, chaos_core among them, is simulated from its schematic. A row that is missed stands in signoff/pending with its reason, and the open items at the end summarise them.
 
 <!-- results: begin -->
-Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 475c429 (2026-12-24, `make test`, 1686 s of spec on 8 cores, verdict SIGNOFF OPEN), chaos_core extracted.
+Written by tools/results_table.py from the clean-clone run of `.ci/run` on commit 36ce12f (2026-12-25, `make test` with an empty HOME, 2363 s of spec and 42 minutes in all on 8 cores, 246 CPU minutes, verdict SIGNOFF OPEN), every block from its schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| spectral_line | at most 10 % | 5.546 | 5.552 | 10.37 | chaos_core extracted, the rest schematic | missed, pending |
-| centroid | 15 to 45 MHz | 20.48 | 16.92 | 18.09 | chaos_core extracted, the rest schematic | met |
-| ones_fraction | 0.38 to 0.62 | 0.405 | 0.5 | 0.51 | chaos_core extracted, the rest schematic | met |
-| ones_fraction_mismatch | 0.38 to 0.62 | 0.095 to 0.885 (6 of 16 in band) |  |  | chaos_core extracted, the rest schematic | missed, pending |
-| startup_crossings | at least 10 | 28 | 27 | 37 | chaos_core extracted, the rest schematic | met |
-| lag1_autocorrelation | at most 0.2 | 0.07151 | 0.08994 | 0.01889 | model, fitted from the extracted core | met |
-| power | at most 2 mW | 1.191 |  |  | chaos_core extracted, the rest schematic | met |
-| model_agreement | at most 15 % | 2.988 | 17.32 | 154 | model against the extracted core | missed, pending |
-| min_entropy | at least 0.95 | 0.361 | 0.6566 | 0.02705 | model, fitted from the extracted core | missed (stretch) |
-| lag1_autocorrelation_20mhz | at most 0.2 | 0.08857 | 0.319 | 0.01906 | model, fitted from the extracted core | missed (stretch) |
-| function_typical | at least 190 | 198 |  |  | chaos_core extracted, the rest schematic | met |
-| function | at least 190 | 198 | 198 | 195 | chaos_core extracted, the rest schematic | met |
-| bias_startup | at most 500 ns | 47.45 | 57.95 | 40.5 | chaos_core extracted, the rest schematic | met |
-| vm_startup | at most 500 ns | 138.7 | 172 | 146.7 | chaos_core extracted, the rest schematic | met |
-| rail_stability | at least 60 deg | 74.54 | 80.44 | 77.14 | chaos_core extracted, the rest schematic | met |
+| spectral_line | at most 10 % | 2.976 | 26.27 | 1.179 | schematic | missed, pending |
+| centroid | 15 to 45 MHz | 56.18 | 1046 | 98.3 | schematic | missed, pending |
+| ones_fraction | 0.38 to 0.62 | 0.085 | 0 | 0.03968 | schematic | missed, pending |
+| ones_fraction_mismatch | 0.38 to 0.62 | 0 to 0.895 (3 of 16 in band) |  |  | schematic | missed, pending |
+| startup_crossings | at least 10 | 30 | 1 | 62 | schematic | missed, pending |
+| lag1_autocorrelation | at most 0.2 |  |  |  | model, fitted from the core's schematic | not measured, pending |
+| power | at most 2 mW | 1.882 |  |  | schematic | met |
+| model_agreement | at most 15 % |  |  |  | model against the core's schematic | not measured, pending |
+| min_entropy | at least 0.95 |  |  |  | model, fitted from the core's schematic | not measured (stretch) |
+| lag1_autocorrelation_20mhz | at most 0.2 |  |  |  | model, fitted from the core's schematic | not measured (stretch) |
+| function_typical | at least 190 | 195 |  |  | schematic | met |
+| function | at least 190 | 195 | 0 | 124 | schematic | missed, pending |
+| bias_startup | at most 500 ns | 141.5 | 188.2 | 107.8 | schematic | met |
+| vm_startup | at most 500 ns | 256.2 | 319.5 | 185.6 | schematic | met |
+| rail_stability | at least 60 deg | 105.6 | 105.5 | 109.8 | schematic | met |
 | logic_bench | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | logic_reset | at most 0 | 0 |  |  | RTL (Icarus, and the model in Verilator) | met |
 | flow_violations | at most 0 | 0 |  |  | OpenROAD flow | met |
 | flow_setup_slack | at least 0 ns | 27.43 |  |  | OpenROAD flow | met |
 | flow_hold_slack | at least 0 ns | 0.171 |  |  | OpenROAD flow | met |
-| integrator_tau | 1.2 to 2.1 ns | 3.166 | 4.638 | 2.484 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| integrator_dc_gain | at least 100 | 34.84 | 39.12 | 26.18 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| integrator_linearity | at most 20 % | 4.791 | 20.12 | 7.729 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| effective_a | 0.744 to 0.82 | 0.4108 | 0.4759 | 0.2559 | chaos_core extracted, the rest schematic | missed, pending |
-| sign_transition | at most 5 mV | 1.16 | 0.6273 | 2.426 | sign_vi schematic beside chaos_core extracted | met |
-| sign_asymmetry | 0.98 to 1.02 | 0.9978 | 0.9887 | 0.9936 | sign_vi schematic beside chaos_core extracted | met |
-| sign_trip | -4 to 4 mV | -0.417 | -0.505 | -0.4265 | sign_vi schematic beside chaos_core extracted | met |
+| integrator_tau | 1.2 to 2.1 ns | 1.528 | 1.876 | 1.237 | schematic | met |
+| integrator_leak | -0.01 to 0.01 | -0.001455 | -0.005046 | 0.02005 | schematic | missed, pending |
+| integrator_linearity | at most 20 % | 4.114 | 7.551 | 12.14 | schematic | met |
+| effective_a | 0.744 to 0.82 | 0.8263 | 1.022 | 0.486 | schematic | missed, pending |
+| sign_transition | at most 5 mV | 1.376 | 0.8904 | 2.447 | schematic | met |
+| sign_asymmetry | 0.98 to 1.02 | 1.001 | 0.9986 | 1.005 | schematic | met |
+| sign_asymmetry_mismatch | 0.98 to 1.02 | 0.984 to 1.019 (3sigma of 16 samples) |  |  | schematic | met |
+| sign_trip | -4 to 4 mV | 0.9852 | 0.4672 | 2.1 | schematic | met |
+| sign_delay | at most 0.15 | 0.4211 | 0.3715 | 0.4745 | schematic | missed, pending |
 | comparator_kick | at most 2 mV | 0.05779 | 0.08244 | 0.0249 | schematic | met |
 | comparator_resolution | at least 1 | 1 | 1 | 1 | schematic | met |
 | comparator_delay | at most 20 ns | 2.259 | 3.168 | 1.763 | schematic | met |
-| vm_ripple | at most 5 mV | 19.31 | 26.61 | 25.24 | chaos_core extracted, the rest schematic | missed, pending |
-| rail_start_lock | at most 0 | 0 | 8 | 0 | chaos_core extracted, the rest schematic | missed, pending |
-| rail_sense | at most 3 % | 8.98 | 27.86 | 2.601 | chaos_core extracted, the rest schematic | missed, pending |
-| weight_spread | at most 3 % | 43.04 | 46.39 | 78.78 | chaos_core extracted, the rest schematic | missed, pending |
-| vu | 90 to 110 mV | 101 | 112.6 | 97.81 | chaos_core extracted, the rest schematic | missed, pending |
-| copy_linearity | at most 10 % | 19.09 | 47.71 | 50.81 | integrator schematic beside chaos_core extracted | missed, pending |
-| gm_rs_spread | 0.557 to 0.6156 | 0.5863 | 0.4873 | 0.6066 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| loop_lag | at most 0.1 | 0.09196 | 0.05244 | 0.1535 | sign_vi schematic beside chaos_core extracted | missed, pending |
-| ic_current_limit | at most 4 | 18.01 | 20.85 | 14.3 | integrator schematic, sign_vi schematic beside chaos_core extracted | missed, pending |
-| enable_toggle | at most 0 |  | 0 | 0 | chaos_core extracted, the rest schematic | met |
+| vm_ripple | at most 5 mV | 39.24 | 0.0001324 | 53.99 | schematic | missed, pending |
+| rail_start_lock | at most 0 | 0 | 8 | 0 | schematic | missed, pending |
+| rail_sense | at most 3 % | 0.1185 | 0.1859 | 0.1517 | schematic | met |
+| weight_spread | at most 3 % | 9.494 | 21.2 | 43.43 | schematic | missed, pending |
+| vu | 90 to 110 mV | 113.6 | 111.9 | 118 | schematic | missed, pending |
+| copy_linearity | at most 10 % | 6.403 | 33.57 | 28.69 | schematic | missed, pending |
+| copy_saturation | at least 0.76 | 0.9842 | 1.191 | 0.742 | schematic | missed, pending |
+| gm_rs_spread | 0.4576 to 0.5058 | 0.4818 | 0.4808 | 0.4754 | schematic | met |
+| loop_lag | at most 0.1 | 0.08928 | 0.001487 | 0.2115 | schematic | missed, pending |
+| ic_current_limit | at most 4 | 37.08 | 46.15 | 28.35 | schematic | missed, pending |
+| enable_toggle | at most 0 |  |  |  | schematic | not measured, pending |
 | vu_ref_ir | 6.444 to 6.842 mV | 6.643 | 6.686 | 6.582 | schematic | met |
 | vu_ref_ir_n | 6.722 to 7.137 mV | 6.929 | 6.905 | 6.909 | schematic | met |
 | vu_ref_supply | at most 60 uA | 44.93 | 40.39 | 49.55 | schematic | met |
 | vu_ref_startup | at most 200 ns | 85.8 | 89.75 | 93.16 | schematic | met |
 | vu_ref_stability | at least 60 deg | 75.73 | 72.48 | 79.69 | schematic | met |
-| summing_node_offset | -2 to 2 mV | -21.24 to 12.7 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
-| summing_node_offset_nominal | -2 to 2 mV | -1.894 | -1.559 | -1.536 | integrator schematic beside chaos_core extracted | met |
-| unit_trip_offset | -4 to 4 mV | -12.72 to 12.93 (3sigma of 16 samples) |  |  | integrator schematic beside chaos_core extracted | missed, pending |
-| unit_trip_offset_nominal | -4 to 4 mV | 1.321e-11 | 1.454e-11 | -4.108e-12 | integrator schematic beside chaos_core extracted | met |
+| summing_node_offset | -2 to 2 mV | -24.46 to 29.04 (3sigma of 16 samples) |  |  | schematic | missed, pending |
+| summing_node_offset_nominal | -2 to 2 mV | 3.179e-06 | -0.4174 | 0.4971 | schematic | met |
+| unit_trip_offset | -4 to 4 mV | -8.94 to 11.39 (3sigma of 16 samples) |  |  | schematic | missed, pending |
+| unit_trip_offset_nominal | -4 to 4 mV | 0.8806 | 1.182 | 0.3584 | schematic | met |
+| gm_servo | 2.936 to 3.098 | 3.019 | 3.001 | 3.02 | schematic | met |
+| gm_servo_mismatch | 2.927 to 3.108 | 2.711 to 3.35 (3sigma of 16 samples) |  |  | schematic | missed, pending |
 <!-- results: end -->
+
+A row marked not measured gave no value at one corner (the model and agree benches and enable_toggle at slow_cold, where the core is parked), and signoff then keeps no value of that row. Its figures at the other corners are in signoff/pending.
 
 ## Noise estimate
 
-ngspice's devices are silent in a transient run, so the noise that seeds the chaos is an estimate from `.noise` on the linearised core at its two equilibria (noise bench, extracted chaos_core, `signoff sim signoff/driftchaos.toml noise --corner tt,slow_cold,fast_hot --samples 0`). The method and every figure are in doc/noise.md. No row uses these figures, so `signoff run` and CI leave the noise bench out, and the figures come from that command run alone.
+ngspice's devices are silent in a transient run, so the noise that seeds the chaos is an estimate from `.noise` on the linearised core at its two equilibria. The method is in doc/noise.md. The table is of the previous core, extracted (`signoff sim signoff/driftchaos.toml noise --corner tt,slow_cold,fast_hot --samples 0`), and the noise bench has not been run at every corner on the rebuilt core yet. No row uses these figures, so `signoff run` and CI leave the noise bench out.
 
 | Corner | x noise, 1 to 200 MHz (uV rms) | seed per state equation (Vu root tau) | tau for the noise to grow to one Vu, a = 0.8 | the same at the corner's fitted a |
 |---|---|---|---|---|
@@ -135,34 +142,32 @@ The device noise reaches one Vu, the size of the attractor, within about 35 to 9
 
 | Item | Figure | Source and run |
 |---|---|---|
-| supply power of the analog blocks at tt | 1.138 mW | chaos bench at tt, chaos_core extracted (`make plots`) |
+| supply power of the analog blocks at tt | 1.829 mW | chaos bench at tt, every block from its schematic (`signoff run` on commit 42ca990) |
+| power row at tt | 1.882 mW, the supply plus the logic's 50 uA budget | the same run; the logic's share is marked as an estimate |
 | logic power | 0.041 mW (slow library), 0.058 mW (fast library) | flow bench, OpenSTA with its default switching activity, an estimate |
-| power row at tt | 1.191 mW, the supply plus the logic at the flow's 29.5 uA | chaos bench in the results run; the logic's share is marked as an estimate |
-| chaos_core | 154.8 x 151.6 um (23,496 um2) | Magic layout, layout/chaos_core.tcl |
+| chaos_core | not drawn for the rebuilt core | the previous core's layout was 154.8 x 151.6 um |
 | logic cells | 2238 um2 in a 100 x 100 um die | flow bench, stock ORFS flow on sky130hd |
 | bias_cgm, vu_ref, vm_replica, sa_comp | not drawn | |
 
-The chaos_core budget of the architecture is 150 x 150 um, and the drawn core is 3% over it in each direction.
+The gm servo alone draws about 191 uA at tt (design notes, gm servo, attempt 7), and the power row has 6% of margin left.
 
 ## Curves
 
 ![Attractor of x at tt](plots/chaos_attractor.png)
 ![Spectrum of x at tt](plots/chaos_spectrum.png)
 ![Ones fraction and lag-1 over the corners](plots/corners.png)
-![Layout of chaos_core](plots/chaos_core_layout.png)
+![Layout of the previous chaos_core](plots/chaos_core_layout.png)
 
-The attractor and spectrum come from `make plots` (chaos bench at tt). The corner plot is written by tools/corner_plot.py from the same run as the results table, and the layout picture by `make layout-plot`.
+The attractor and spectrum come from `make plots` (chaos bench at tt) and the corner plot from tools/corner_plot.py, both made from the previous, extracted core, and the layout picture (`make layout-plot`) is of that core as well. They have not been redrawn for the rebuilt core.
 
 ## Open items
 
 Every item that is not met stands in signoff/pending with its best figure and reason. In short:
 
-- The core's a sits near 0.5 (effective_a 0.26 to 0.48 against 0.744 to 0.82) because gc RS is 0.49 to 0.61 by design and the copies lose gain away from vm. The integrator's tau (2.4 to 4.6 ns), DC gain (26 to 39) and the loop lag at fast_hot miss their budgets as well. The attempts on the core's a, leak and rail loop are in the design notes.
-- With a this low the orbit lies close to a periodic window, so the spectral line reads 10.4% at fast_hot, and the model locks on one scroll at fast_hot.
-- Under mismatch only 6 of 16 samples keep the ones fraction in band, because the sign asymmetry and the summing-node offset are far above their budgets.
-- The ic outputs have no current limit, so at slow_cold every rail start of the extracted core falls into a rail-to-rail cycle. A triode device in each drain of the ic pair held the output within 2.8 to 3.7 Is and cleared those starts, but it left too little headroom at fast_hot, where the core then locked onto one scroll, so it was not adopted.
-- The rail loop holds its half replica 9.0%, 27.9% and 2.6% away from its target current at tt, slow_cold and fast_hot (rail_sense, against 3%), and it is in dropout at ss, -20 C, 1.71 V with passives low. The comparison is made through a mirror whose output also drives the pass gate.
-- lag1_autocorrelation is met at fast_hot only because the fitted model locks on one scroll there, so that figure says nothing of the bits' independence.
-- model_agreement misses at slow_cold (17.3%) and fast_hot (154%), where the model locks on one scroll, while tt agrees within 3.0%. The model's ones fraction is off balance at every corner (0.22, 0.37 and 0.02 at tt, slow_cold and fast_hot).
-- vm ripple (19 to 30 mV) and the state-cap spread of the layout (9 to 12%) miss their budgets.
-- The planted sign fault moves Delta and is caught by the sign_vi bench, but no binding row of the model catches it yet. A slip that halves the rail loop's reference moved the fitted tau by 40% and still left lag1_abs inside its limit.
+- The rebuilt core meets its gm, tau, leak (at tt and slow_cold), sign asymmetry and offset-free nominal rows, but its orbit keeps to the lower scroll at tt and fast_hot (ones fraction 0.085 and 0.04, centroid 56 and 98 MHz), and at slow_cold it settles on an equilibrium. So spectral_line, centroid, ones_fraction, startup_crossings, function and their mismatch and model rows miss.
+- The units' gm grows away from the trip at slow_cold and falls at fast_hot, so the weights span 0.48 to 1.02 over the corners (effective_a, weight_spread, copy_linearity, vu), and the lag of the middle nodes against the leads on the state caps moves from a lead of 0.16 tau at slow_cold to a lag of 0.21 tau at fast_hot (loop_lag).
+- The sign path takes 0.37 to 0.47 tau (sign_delay, against 0.15).
+- The copies' current reaches vm short of the twins', so vm moves by 39 and 54 mV with the running core (vm_ripple).
+- The summing node moves by 9 mV at one sigma under mismatch, the units' trip by 3.4 mV and the servo's gc R1 by 5.7% at 3 sigma, all above their budgets.
+- The integrating units have no current limit (ic_current_limit).
+- The layout is the previous core's, so LVS against the rebuilt schematic fails until the core is redrawn.
