@@ -13,12 +13,9 @@ xrail vdd 0 en nbias pbias vgm vm vctl vctl vm_replica
 
 * The core is the rail's load. Its states sit at vm and its vm return goes
 * into a copy, so that its many DC solutions leave the replica's vm alone.
-* Its x sits one Vu above vm, so that its own sign cell is not at its trip,
-* where every point of the sweep would need gmin stepping.
-xcore vdd 0 vgm nref pref rb core_vm core_vs core_vm core_vm core_x chaos_core
+xcore vdd 0 vgm nref pref rb core_vm core_vs core_vm core_vm core_vm chaos_core
 ecore core_vm_source 0 vm 0 1
 vcore core_vm_source core_vm 0
-bcore_x core_x 0 v=v(vm)+0.1
 
 * x at vm plus the sweep, behind a source resistance
 vsweep sweep 0 dc 0
