@@ -88,6 +88,8 @@ def document(config, figures, failures, status, errors, command, date):
         "",
         "# Block benches at the corner crossings",
         "",
+        "The whole circuit on the rebuilt core fails its main job at the crossings (pending list).",
+        "",
         "The corners that CI runs pair slow transistors with a low supply, cold and high passives, "
         "and fast transistors with a high supply, hot and low passives. The ranges allow other "
         "pairings, so the shortest bench of each block is run once more at the crossings below, "

@@ -1,6 +1,6 @@
 # driftchaos datasheet
 
-driftchaos is a raw entropy source for SKY130 at 1.8 V. A continuous-time jerk oscillator, -X''' = a(X'' + X' + X - sgn X), runs in three gm-C integrators and a sign cell, a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block hands out the raw bit with a valid strobe and a health alarm. It runs from -20 to 85 C and 1.71 to 1.89 V with no trim. The analog core never switches.
+driftchaos is a raw entropy source for SKY130 at 1.8 V. A continuous-time jerk oscillator, -X''' = a(X'' + X' + X - sgn X), runs in three gm-C integrators and a sign cell, a StrongARM comparator samples the sign of X at 10 MHz, and a small logic block hands out the raw bit with a valid strobe and a health alarm. Its specified range is -20 to 85 C and 1.71 to 1.89 V with no trim, but the present core does not yet give balanced bits at any corner (Open items). The analog core never switches.
 
 The bits are raw. They carry the bias and correlation of the physical source, and a conditioner must follow before they are used as keys.
 
