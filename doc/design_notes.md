@@ -818,6 +818,10 @@ Attempts, all scratch transients unless named:
 
 What is left is in the normalised equation's terms an a that differs between the two scrolls and with the distance from vm (0.48 to 1.02 over the corners), a lead at slow_cold and a lag at fast_hot of 0.16 and 0.21 tau, and an offset that moves with the states through vm. Each needs a change to the units or the rail rather than to RS or the leads: units whose gm holds over +-2 Vu at both ends of the process (more overdrive at fast_hot, less moderate inversion at slow_cold), middle nodes with less gate capacitance per gc so that their poles shrink against tau, and twins that track the copies' current at vm.
 
+### At the corner crossings
+
+The whole circuit fails its main job at the crossings too. A run of trng_analog from its schematics, made outside the project's configurations, found X locked onto a periodic orbit at ff, 1.71 V, 85 C with high passives, and a centroid above 45 MHz at ss, 1.71 V, -20 C with low passives. The cause is the one above, and the fix stays with the core work. `make crossings` did not show it, because the crossings configuration runs the block benches only.
+
 ### CPU time
 
 The spec group of that run took 2837 s of wall time on 8 cores, and its runs together about 305 CPU minutes (the sum over run folders of the time from deck to last output). The longest were rail_starts (15 to 17 minutes a corner), the model bench (14 to 15 minutes a corner, which runs every block bench once more), agree (8 to 12 minutes) and each chaos run (4 to 5 minutes, 19 of them). The sign_vi bench took about 4 minutes a run in it, and takes about one minute since its sweep was shortened (Run time of the sign_vi bench).
